@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+LODICA = tclsh lodica/lodica
+XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+MAGIC = magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+
+LIB = $(wildcard lodica/*.tcl)
+
+all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice
+
+# GM/ID TABLES
+build/gmid/done: $(LIB)
+	$(LODICA) gmid
+	touch $@
+
+# SIZING AND SCHEMATIC
+build/lodica/ossa_amp.sizes: build/gmid/done designs/ossa.tcl $(LIB)
+	$(LODICA) size ossa
+
+build/xschem/ossa_amp.sch: build/lodica/ossa_amp.sizes xschem/ossa_amp.sch
+	$(LODICA) schematic ossa
+
+build/xschem/ossa_amp.spice: build/xschem/ossa_amp.sch
+	$(XSCHEM) -o build/xschem -N ossa_amp.spice build/xschem/ossa_amp.sch
+	grep -q '^\.subckt ossa_amp' $@
+
+# LAYOUT
+build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spice layout/amp.tcl layout/cells.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/amp.tcl </dev/null
+	test -s $@
+
+# CHECKS
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/ossa.toml
+
+check: all
+	signoff run signoff/ossa.toml
+	tclsh tests/all.tcl
+
+.PHONY: all test signoff check

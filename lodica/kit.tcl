@@ -1,0 +1,79 @@
+namespace eval lodica::kit {
+    variable name ihp-sg13g2
+    variable corners {
+        tt        {process tt temp 27  vdd 1.2  res typ cap typ}
+        slow_cold {process ss temp -40 vdd 1.08 res wcs cap wcs}
+        fast_hot  {process ff temp 85  vdd 1.32 res bcs cap bcs}
+    }
+}
+
+# Kit folder, checked before any run
+proc lodica::kit::root {{kit ihp-sg13g2}} {
+    variable name
+    if {$kit ne $name} {
+        error "lodica: unknown kit '$kit' (this package knows $name only)"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "lodica: PDK_ROOT is not set"
+    }
+    set dir [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $dir libs.tech ngspice models]]} {
+        error "lodica: no ngspice models under $dir"
+    }
+    return $dir
+}
+
+proc lodica::kit::corner_names {} {
+    variable corners
+    return [dict keys $corners]
+}
+
+proc lodica::kit::corner {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "lodica: unknown corner '$corner' (known: [dict keys $corners])"
+    }
+    return [dict get $corners $corner]
+}
+
+# Library lines for an ngspice deck at a corner
+proc lodica::kit::libraries {corner} {
+    set c [corner $corner]
+    return [join [list \
+        ".lib cornerMOSlv.lib mos_[dict get $c process]" \
+        ".lib cornerMOShv.lib mos_[dict get $c process]" \
+        ".lib cornerRES.lib res_[dict get $c res]" \
+        ".lib cornerCAP.lib cap_[dict get $c cap]" \
+        ".temp [dict get $c temp]"] \n]
+}
+
+# Run folder with the kit's .spiceinit beside the deck
+proc lodica::kit::run_folder {dir} {
+    set kit [root]
+    file mkdir $dir
+    set init [file join $dir .spiceinit]
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] $init
+
+    # This ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+    set fh [open $init a]
+    puts $fh "set num_threads=1"
+    close $fh
+    return $dir
+}
+
+# ngspice in batch, one thread; returns stdout, errors on a failed run
+proc lodica::kit::ngspice {dir deck} {
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    if {[auto_execok ngspice] eq ""} {
+        error "lodica: ngspice is not on PATH"
+    }
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck 2>@1} out]
+    cd $here
+    if {$status || [regexp -line {^(Error|ERROR)|simulation\(s\) aborted|Fatal} $out]} {
+        error "lodica: ngspice failed on $dir/$deck:\n[string range $out end-2000 end]"
+    }
+    return $out
+}

@@ -1,0 +1,40 @@
+# LODICA
+
+LODICA (Loop-Oriented Design of Integrated Capacitive Amplifiers) is a Tcl package that sizes switched-capacitor sensor front ends on IHP SG13G2. It turns the published analysis of the over-sampling successive-approximation (OSSA) charge amplifier into procs, sweeps its own gm/ID tables at each corner with ngspice, and writes device sizes into xschem schematics. The cells are drawn in Magic from the same size dictionary and signed off with `signoff`.
+
+The first block is the OSSA capacitance-to-voltage converter of a duty-cycled MEMS accelerometer. Its amplifier cell `ossa_amp` is built and signed off today. The rest of the block, the charge pump and the hand-over views are listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sweeps the gm/ID tables, sizes the amplifier from `designs/ossa.tcl`, writes the sized schematic, netlists it with xschem and draws the layout in Magic (all under `build/`) |
+| `make check` | the test command: `make`, then `signoff run signoff/ossa.toml`, then the tcltest suites (`tests/all.tcl`) |
+
+`.ci/run` installs Tcl and tcllib when they are missing, checks that the tools below are on PATH, runs `make check` with an xschem folder in HOME, prints `signoff/pending`, and fails when sign-off says FAIL or a test fails.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | LODICA, tests |
+| ngspice 45 | gm/ID sweeps and benches, with the kit's `.spiceinit` |
+| xschem | netlists of the sized schematics |
+| Magic | layout, with the kit's tech file and device generators |
+| KLayout, Netgen | used by `signoff` for DRC and LVS |
+| `signoff` | the sign-off command of this machine (`signoff help`) |
+
+Sign-off is `signoff run signoff/ossa.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows of the specification are still open it ends in `SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason. The locked limits in `signoff/*.limits.toml` are copies and are never edited.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `lodica/` | the package (`package require lodica`) and its front end `lodica/lodica` |
+| `designs/` | the specifications LODICA sizes from |
+| `xschem/` | schematics, with the sizes written in by LODICA |
+| `layout/` | Magic scripts that draw each cell |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/`, `faults/`, `misses` (listed misses) |
+| `doc/` | design notes |
