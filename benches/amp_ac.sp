@@ -130,6 +130,10 @@ Vsoeb soeb 0 dc 0 ac 0.5
 Cloea oep 0 {cload_ol}
 Cloeb oen 0 {cload_ol}
 
+* rshunt ties every node to ground through 1 Tohm; the extracted netlist's
+* operating point does not converge without it at tt and slow_cold
+.option rshunt=1e12
+
 * starting levels for the operating point; without them the bias start-up and
 * the servo loops leave Newton's iteration in the off state at tt
 .nodeset v(ohvp)=0.55 v(ohvn)=0.55 v(ohip)=0.55 v(ohin)=0.55 v(ocvp)=0.55 v(ocvn)=0.55
@@ -143,7 +147,7 @@ let edge = v(oep) - v(oen)
 echo "current_ua = $&current"
 echo "edge_swing_v = $&edge"
 
-ac dec 40 1 1e9
+ac dec 20 1 1e9
 
 * open-loop gain
 let aol = (v(oolp)-v(ooln))/(v(xolb)-v(xola))
@@ -180,9 +184,10 @@ meas ac cin_h find cin at=1e7
 let a0_db = a0
 let a0_edge_db = a0_edge
 let ugf_mhz = ugf/1e6
-let pm_hold_deg = 180 + ph_h
+* phases wrapped into -180 to 180 degrees, since cph starts wherever the 1 Hz point lies
+let pm_hold_deg = 180 + ph_h - 360*floor((ph_h + 180)/360)
 let ugf_hold_mhz = ugf_h/1e6
-let pm_convert_deg = 180 + ph_c
+let pm_convert_deg = 180 + ph_c - 360*floor((ph_c + 180)/360)
 let ugf_convert_mhz = ugf_c/1e6
 let cin_ff = cin_f*1e15
 let cin_hf_ff = cin_h*1e15

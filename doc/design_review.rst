@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Their findings are R1 to R13. Two further cases
+(S1, S2) came from a second reading of the plan against the specification,
+with nothing simulated. Each row gives the failing case, its severity, the
+fix and the test or run that covers it. Where no test covers a row yet, it
+says so, and the open part stands in ``signoff/pending``.
+
+The amplifier runs named below are the ``amp_ac`` testbench of
+``signoff run signoff/ossa.toml`` on the extracted (rc) netlist of
+``ossa_amp`` at tt, slow_cold and fast_hot (run of 2026-12-20, the run that
+``doc/ci_budget.rst`` times).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The loop zeroes only the difference at A. Ccomp (MIM, +/-10 %) against
+       the fixed sensor leaves up to +/-20 mV of VA,cm, a gain error of
+       -2.9 % and a parasitic shift of 2.4 % at fast_hot.
+     - serious
+     - An input common-mode loop sets the Phi2 level of K so that VA,cm
+       stays within 2 mV of VSS. Benches print VA,cm.
+     - Not covered yet: the loop and the transfer and pcrr benches are not
+       built (``lodica:cell:ossa_references``).
+   * - R2
+     - The held output carries the holding error Vo/(1+A0). At A0 = 200 it
+       reads -0.53 % where the end of Phi2 reads -0.02 %. A prediction from
+       eq. 24 and 25 alone is off by about 3.
+     - serious
+     - A0 at least 50 dB at every corner. The prediction is for the held
+       output with the circuit's own noise gain, recovery residue, VA,cm and
+       coupling terms.
+     - A0 part: amp_gain row, 54.1 to 59.9 dB. Prediction: not covered yet
+       (``ossa:spec:predicted_error``).
+   * - R3
+     - Pump wells tied to the stage source forward-bias the drain junction by
+       about 1.5 V; the output stays at 1.2 V.
+     - serious
+     - Each well switched to the higher of its two nodes.
+     - Not covered yet: the pump is not built.
+   * - R4
+     - An unregulated pump reaches 4.2 to 5.4 V at fast_hot.
+     - serious
+     - Divider and comparator gate the oscillator near 3.2 V.
+     - Not covered yet: the pump is not built.
+   * - R5
+     - rhigh spreads 2.2 times over the corners, so a gm sized at slow_cold
+       costs 110 to 150 uA at fast_hot.
+     - serious
+     - rppd only in the constant-gm bias.
+     - amp_current and amp_current_typical rows. See the note below the
+       table: the bias runs in weak inversion, so its current is close to
+       PTAT and spreads 2.7 times even with rppd.
+   * - R6
+     - With B at 0.3 V the input pair's tail has 85 mV at slow_cold; gm drops
+       35 %.
+     - serious
+     - VCMI at 0.15 V for the PMOS-input folded cascode.
+     - amp_ac at slow_cold with B at 0.15 V: the tail has 0.47 V across it
+       on the schematic operating point, and A0 is the highest of the three
+       corners.
+   * - R7
+     - CI time: 120 offset runs of the whole block would take 40 minutes.
+     - serious
+     - Short offset bench, noise from 64 held samples, bench times recorded.
+     - ``doc/ci_budget.rst`` times the amp_ac bench; the offset bench is
+       not built yet.
+   * - R8
+     - A-plate to output-plate coupling in one array adds to Ci.
+     - serious
+     - Units kept apart by grounded dummies or a shield; LODICA adds the
+       extracted coupling.
+     - Not covered yet: the capacitor array is not built.
+   * - R9
+     - Long-L NMOS in the logic leak 13 to 26 nA/um at fast_hot.
+     - moderate
+     - Every VDD-to-VSS path in power-down passes an off PMOS of L at least
+       0.5 um.
+     - In ``ossa_amp`` every PMOS source on VDDA sits behind the header
+       XMP14 (20/0.5 um, gate PD), and the start-up PMOS XMP13 (0.5/20 um)
+       is gated by PD. The standby bench is not built yet.
+   * - R10
+     - Waking from all-VSS, the CMFB needs about 21 periods.
+     - moderate
+     - Reset state at VOCM with Phi3/Phi4 running during the wake count.
+     - Not covered yet: the clock generator and the transfer bench are not
+       built.
+   * - R11
+     - The fold node has a gain of 2.5 to 3.7, so the input capacitance is
+       330 to 370 fF, not Cgg.
+     - moderate
+     - LODICA uses Cgg + (1 + gm_in/gm_cas) Cgd for the CC rule and beta.
+     - amp_ac prints the input capacitance at 10 MHz (cin_hf_ff, 404 fF at
+       tt) and at 10 kHz (cin_ff, 1144 fF at tt). The second figure shows a
+       new case, below the table.
+   * - R12
+     - A0 of 46 dB gives sigma_d/A0^2 of 0.13 % with the CC/(CC+Cin) factor.
+     - moderate
+     - A0 at least 50 dB at every corner.
+     - amp_gain row at three corners, 54.1 to 59.9 dB.
+   * - R13
+     - The pump's diode drop moves 0.1 V a decade; a fixed-threshold formula
+       misses 10 %.
+     - moderate
+     - LODICA uses the drop at the computed stage current.
+     - Not covered yet: lodica::pump is not written.
+   * - S1
+     - A switched output load must follow Phi3, but the block gives its user
+       neither phase, and no text says which CLK level is Phi1. An ADC
+       sampling from CLK takes 13 to 20 % of the output at the end of Phi2,
+       which CH then holds, against a 2 % limit. Every bench uses a fixed
+       0.2 pF load, so every row passes.
+     - serious
+     - The top cell gets a buffered Phi3 output as the sampling strobe, and
+       its port table states the CLK polarity and the largest switched load.
+       The transfer bench switches its load with that strobe.
+     - Not covered yet: the clock generator and the top cell are not built
+       (``lodica:review:strobe``).
+   * - S2
+     - The predicted_error row takes A0 and gm from the extracted netlist it
+       predicts. Tables that say 56 dB for an amplifier that has 46 dB would
+       still give a ratio near 1.0, so wrong tables or procs are never
+       caught.
+     - serious
+     - The prediction takes A0, gm and the VA,cm term from the corner's
+       gm/ID tables and the size dictionary, and only parasitic capacitances
+       from the extraction.
+     - Not covered yet: the prediction is not written
+       (``lodica:review:prediction_inputs``).
+
+Findings of the amplifier work
+------------------------------
+
+* The input capacitance that sets the increment degradation is the settled
+  one. Near settling the fold node follows the output through the cascode,
+  with a gain of about A0 over gm/gds of XMN3 (21.6 at tt), so the input
+  capacitance at 10 kHz is 1.05 to 1.23 pF, against 404 to 432 fF at 10 MHz.
+  With CC of 2.75 pF the feedback factor in Phi2 then falls to about 0.021.
+  The CC rule of eq. 28 (CC at least 8 Cin) would ask for about 9 pF. The
+  capacitor network is sized in the next issue, and this case goes with it.
+* The constant-gm bias runs in weak inversion, so its current follows
+  n UT ln(K) / R1. It is close to PTAT and spreads from 26.9 uA at slow_cold to
+  71.5 uA at fast_hot, not 0.7 to 1.4 times typical. gm at
+  slow_cold stays at about 340 uS per side because gm/ID rises in the cold.
+  The cell meets 56 uA at tt and 78 uA at fast_hot with that spread.
