@@ -39,8 +39,14 @@ test:
 signoff: all
 	signoff run signoff/ossa.toml
 
-check: all
+# Stage stamps for doc/ci_budget.rst
+check:
+	@echo "stage build $$(date +%s)"
+	$(MAKE) all
+	@echo "stage signoff $$(date +%s)"
 	signoff run signoff/ossa.toml
+	@echo "stage tests $$(date +%s)"
 	tclsh tests/all.tcl
+	@echo "stage end $$(date +%s)"
 
 .PHONY: all test signoff check

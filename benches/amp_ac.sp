@@ -134,11 +134,18 @@ Cloeb oen 0 {cload_ol}
 * operating point does not converge without it at tt and slow_cold
 .option rshunt=1e12
 
-* starting levels for the operating point; without them the bias start-up and
-* the servo loops leave Newton's iteration in the off state at tt
+* starting levels for the operating point, outside and inside each copy; without
+* them Newton's iteration fails on the bias start-up and the servo loops, and the
+* transient fallback crawls through the 1 GH inductors
 .nodeset v(ohvp)=0.55 v(ohvn)=0.55 v(ohip)=0.55 v(ohin)=0.55 v(ocvp)=0.55 v(ocvn)=0.55
 .nodeset v(ocip)=0.55 v(ocin)=0.55 v(oolp)=0.55 v(ooln)=0.55 v(oep)=0.55 v(oen)=0.55
 .nodeset v(cmhv)={vdd-0.5} v(cmhi)={vdd-0.5} v(cmcv)={vdd-0.5} v(cmci)={vdd-0.5} v(cmol)={vdd-0.5} v(cmoe)={vdd-0.5}
+.nodeset v(xhv.nb1)=0.32 v(xhv.vbpb)={vdd-0.5} v(xhv.vcn)=0.6 v(xhv.vcp)={vdd-0.75} v(xhv.tail)=0.55 v(xhv.st)=0
+.nodeset v(xhi.nb1)=0.32 v(xhi.vbpb)={vdd-0.5} v(xhi.vcn)=0.6 v(xhi.vcp)={vdd-0.75} v(xhi.tail)=0.55 v(xhi.st)=0
+.nodeset v(xcv.nb1)=0.32 v(xcv.vbpb)={vdd-0.5} v(xcv.vcn)=0.6 v(xcv.vcp)={vdd-0.75} v(xcv.tail)=0.55 v(xcv.st)=0
+.nodeset v(xci.nb1)=0.32 v(xci.vbpb)={vdd-0.5} v(xci.vcn)=0.6 v(xci.vcp)={vdd-0.75} v(xci.tail)=0.55 v(xci.st)=0
+.nodeset v(xol.nb1)=0.32 v(xol.vbpb)={vdd-0.5} v(xol.vcn)=0.6 v(xol.vcp)={vdd-0.75} v(xol.tail)=0.55 v(xol.st)=0
+.nodeset v(xoe.nb1)=0.32 v(xoe.vbpb)={vdd-0.5} v(xoe.vcn)=0.6 v(xoe.vcp)={vdd-0.75} v(xoe.tail)=0.55 v(xoe.st)=0
 
 .control
 op

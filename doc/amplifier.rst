@@ -8,30 +8,40 @@ differential folded cascode with a PMOS input pair. The B node (VCMI) sits at
 Design
 ------
 
-We keep the folded cascode. Its core devices are listed below (L in um, W is
-the total width over all fingers).
+The core devices are listed below (W is the total width over all fingers,
+in um). LODICA writes every size into ``xschem/ossa_amp.sch`` from
+``designs/ossa.tcl``. The input pair, both cascode pairs and the VCN replica
+come from the tt gm/ID tables, the mirrors are whole multiples of one unit
+finger, and R1 is found by an ngspice run of the bias core that gives the
+1.7 uA unit current at tt.
 
 ================  ============  ==================  ===============================
 Device            W / L         Node                Role
 ================  ============  ==================  ===============================
-XMP1, XMP2        100 / 0.5     INP, INN to F1, F2  input pair, bulk tied to TAIL
-XMP0              27 / 1        TAIL                tail source, mirrored from XMP7
-XMN1, XMN2        24 / 2        F1, F2              folding sinks, gate NB1
-XMN3, XMN4        8 / 1         OUTN, OUTP          NMOS cascodes, gate VCN
-XMP3, XMP4        8 / 0.5       OUTN, OUTP          PMOS cascodes, gate VCP
-XMP5, XMP6        6 / 1         X1, X2              loads, gate VCMFB
-XR1               0.5 / 120     RS                  constant-gm resistor (rppd)
-XMP14             20 / 0.5      VDDA                power-down header
+XMP1, XMP2        90 / 0.5      INP, INN to F1, F2  input pair, 18 fingers, bulk on TAIL
+XMP0              27 / 1        TAIL                tail, 18 units of XMP7
+XMN1, XMN2        24 / 2        F1, F2              folding sinks, 12 units of XMN5
+XMN3, XMN4        4 / 1         OUTN, OUTP          NMOS cascodes, gate VCN
+XMP3, XMP4        4 / 0.5       OUTN, OUTP          PMOS cascodes, gate VCP
+XMP5, XMP6        6 / 1         X1, X2              loads, gate VCMFB, 6 units of XMP12
+XR1               0.5 / 86      RS                  constant-gm resistor (rppd)
+XMN7              1.5 / 1       VCN                 cascode replica, diode
+XR2               0.5 / 194.5   RC                  rppd under XMN7, F1 near 0.17 V
+XMP14             20 / 0.5      VDDA                power-down header, gate PD
 ================  ============  ==================  ===============================
 
-The bias is a constant-gm loop (XMP7, XMN6 with XR1, XMP8, XMN5) with a
-start-up branch (XMP13, XMN11, XMN12). VCN comes from a diode plus rppd
-(XMN7, XR2), VCP from a long PMOS diode (XMP11), and VBREF from a replica of
-the load (XMP12). The common mode is set by a switched-capacitor CMFB with
-C1, C2 (7.5 x 7.5 um MIM) from the outputs to VCMFB and C3, C4 (5 x 5 um)
-refreshed to VOCM and VBREF in Phi3 and placed across C1, C2 in Phi4.
-
-The ports are those of every ``ossa_amp`` variant.
+The bias is a constant-gm loop (XMP7, XMN6 with XR1, XMP8, XMN5). Its
+start-up branch (XMP13, XMN11, XMN12) injects current into NB1 until VCN
+rises, and XMN11, gated by VCN, then holds ST near VSS (6 to 8 mV in the
+amp_startup runs). VCN is the gate of a replica of the NMOS cascode that sits
+on XR2, so the fold node stays near 0.17 V at every corner. VCP comes from
+the long PMOS diode XMP11 and VBREF from XMP12, a replica of one load unit.
+Every PMOS source except the start-up device is on VDDA, behind the header
+XMP14, so PD cuts every path from VDD to VSS through an off PMOS of L 0.5 um
+or more. PD also pulls NB1 and VCN to VSS. The common mode is set by a
+switched-capacitor CMFB with C1, C2 (7.5 x 7.5 um MIM) from the outputs to
+VCMFB and C3, C4 (5 x 5 um) refreshed to VOCM and VBREF in Phi3 and placed
+across C1, C2 in Phi4.
 
 ==========================  ===========================================
 Port                        Function
@@ -45,32 +55,52 @@ PD                          power-down, active high
 PH3, PH3B, PH4, PH4B        CMFB phases and their complements
 ==========================  ===========================================
 
-Results on the ``amp_ac`` testbench, schematic netlist, VOCM 0.55 V, VCMI
-0.15 V, NMOS B switch 4/0.13 um:
+Results on the extracted (rc) netlist, from ``amp_ac`` and ``amp_startup`` in
+``signoff run signoff/ossa.toml`` (run of 2026-12-20, VOCM 0.55 V, VCMI
+0.15 V, NMOS B switch 4/0.13 um):
 
 =============================================  ======  =========  ========
 Figure                                         tt      slow_cold  fast_hot
 =============================================  ======  =========  ========
-current (uA), limit 56 at tt, 78 at fast_hot   50.8    45.9       55.2
-A0 at VOCM (dB)                                55.9    57.8       54.0
-A0 at VOCM +/-0.16 V (dB)                      55.6    57.0       53.6
-open-loop UGF, 1 pF load (MHz)                 44.3    52.4       40.6
-hold-loop PM (deg)                             86.5    87.3       86.4
-hold-loop crossover (MHz)                      11.3    13.2       10.3
-conversion-loop PM (deg)                       93.8    93.5       94.7
-conversion-loop crossover (MHz)                1.53    1.75       1.40
-input capacitance at 10 kHz (fF)               1126    1182       1043
-input capacitance at 10 MHz (fF)               371     364        387
+current (uA), limit 56 at tt, 78 at fast_hot   46.3    26.9       71.5
+A0 at VOCM (dB), limit 50                      56.6    59.9       54.1
+A0 at VOCM +/-0.16 V (dB), limit 50            56.4    59.7       52.2
+open-loop UGF, 1 pF load (MHz)                 34.4    28.7       40.7
+hold-loop PM, CH 1 pF (deg), limit 60          83.7    83.8       84.1
+hold-loop crossover (MHz)                      9.07    7.72       10.7
+conversion-loop PM, CH 0.5 pF (deg), limit 60  93.1    92.8       94.4
+conversion-loop crossover (MHz)                1.21    0.97       1.41
+input capacitance at 10 kHz (fF)               1144    1230       1048
+input capacitance at 10 MHz (fF)               404     432        410
 =============================================  ======  =========  ========
 
-Run: amp_ac, decks ``amp_ac_folded_tt.sp``, ``amp_ac_folded_slow_cold.sp``
-and ``amp_ac_folded_fast_hot.sp``, schematic netlist, run of 2026-12-20.
+The worst margin of each loop is taken where its crossover is highest: CH of
+1 pF raises the hold-loop feedback factor more than it loads the output, and
+CH of 0.5 pF is the lightest load in Phi2.
 
-Every row meets its limit at the three corners. Phase margins in this note
-are wrapped into the range -180 to 180 degrees (see Open points).
+Power-down and start-up on the schematic netlist (``signoff sim
+signoff/ossa.toml amp_startup --schematic``, run of 2026-12-20):
+
+=============================================  ======  =========  ========
+Figure                                         tt      slow_cold  fast_hot
+=============================================  ======  =========  ========
+current with PD asserted (nA)                  0.07    0.001      5.8
+NB1 within 5 % after PD release (us)           0.24    0.25       0.22
+=============================================  ======  =========  ========
+
+The bias is a weak-inversion constant-gm loop, so its current is close to
+PTAT (n UT ln 4 / R1) and spreads 2.7 times from slow_cold to fast_hot. The
+input gm stays near 340 uS per side at slow_cold, because gm/ID rises in the
+cold.
 
 Topology comparison
 -------------------
+
+The comparison and the input-length sweep below were run on an earlier
+sizing of the same folded cascode (input pair 100/0.5 um, XR1 120 um, XMN3
+8/1 um, start-up pull-down gated by NB1), whose current was 50.8, 45.9 and
+55.2 uA. The ranking does not depend on those sizes, and the figures are
+kept as they were measured.
 
 Telescopic rival
 ~~~~~~~~~~~~~~~~
@@ -288,37 +318,18 @@ simulated.
 Open points
 -----------
 
-* The start-up branch of the folded cascode does not switch off. XMN11
-  (1/0.5 um) sits under the gate voltage of the L = 2 um diode XMN5, and its
-  threshold is 60 mV higher at tt, so ST stays at 0.60 V (tt), 0.82 V
-  (slow_cold) and 0.36 V (fast_hot). XMN12 then injects 0.22, 0.37 and
-  0.06 uA into NB1 against 1.40, 1.08 and 1.74 uA in XMN6, and the bias is
-  no longer constant-gm (operating points, decks ``op_folded_<corner>.sp``,
-  run of 2026-12-20).
-* With XMN11 changed to 8/2 um the start-up switches off. The current becomes
-  32.3, 19.0 and 49.4 uA, the open-loop UGF 30.8, 24.6 and 37.2 MHz and the
-  conversion crossover 1.06, 0.82 and 1.28 MHz at tt, slow_cold and fast_hot.
-  The output-branch current at slow_cold drops from 6.2 uA to 0.8 uA. A0 and
-  both margins still pass (decks ``amp_ac_folded_startfix_<corner>.sp`` and
-  ``op_folded_startfix_<corner>.sp``, run of 2026-12-20). XR1 must be
-  resized for gm at slow_cold once the start-up is fixed.
-* Start-up from power-down was not simulated for either netlist. Our
-  transient decks stopped on a time-step error at the TAIL node before the
-  release of PD, so the 8/2 um pull-down is shown to switch off but not yet
-  shown to let the bias start.
-* The testbench takes the margin as 180 + cph(T). The continuous phase starts
-  on whatever branch the 1 Hz point gives, so a margin can print 360 degrees
-  low (-266.4 instead of 93.6 for the telescopic at tt when the deck has
-  ``.option rshunt=1e12``). The margin should be wrapped before it is
-  compared with a limit.
-* The operating point of the testbench failed at slow_cold for the
-  0.13 um folded variant and for the telescopic. The control block then goes
-  on and prints an empty current next to valid-looking AC figures.
-  ``.option rshunt=1e12`` cured every case we met.
-* The SC-CMFB of the folded cascode will hold the output common mode 6 mV low
-  at tt, 23 mV low at slow_cold and 14 mV high at fast_hot, because VBREF
-  differs from the VCMFB level the loads need (operating points as above).
-  The range figures above assume the outputs centred on VOCM.
+* The start-up pull-down XMN11 of the earlier sizing (gate on NB1) did not
+  switch off, so XMN12 kept injecting 0.06 to 0.37 uA into NB1. XMN11 is now
+  gated by VCN, and ST settles at 6 to 8 mV at every corner (amp_startup).
+* The testbench phase is now wrapped into -180 to 180 degrees before the
+  margin is taken, and ``.option rshunt=1e12`` is part of the testbench,
+  because the extracted netlist's operating point did not converge at tt and
+  slow_cold without it.
+* The SC-CMFB of the earlier sizing held the output common mode 6 mV low at
+  tt, 23 mV low at slow_cold and 14 mV high at fast_hot, because VBREF differs
+  from the VCMFB level the loads need. It was not measured again for the
+  final sizing, and the range figures assume the outputs centred on VOCM.
+  The transfer bench of the whole block will show it.
 
 Runs
 ----
