@@ -265,6 +265,7 @@ proc layout::gds_labels {path structure} {
     set layer -1
     set texttype -1
     set found 0
+    set ended 0
     while {$position + 4 <= $size} {
         binary scan $data @${position}Sucuc length type datatype
         if {$length < 4 || $position + $length > $size} {
@@ -285,9 +286,13 @@ proc layout::gds_labels {path structure} {
                     lappend labels [list $layer $texttype [string trimright $body \0]]
                 }
             }
-            4 {break}
+            4 {set ended 1; break}
         }
         incr position $length
+    }
+    # a file cut inside a record header ends the loop without ENDLIB
+    if {!$ended} {
+        error "$path: broken record at byte $position"
     }
     if {!$found} {
         error "$path: no structure $structure"

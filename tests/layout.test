@@ -14,7 +14,7 @@ source [file join $::layouttest::root layout cells.tcl]
 proc ::layouttest::scratch_file {name text} {
     variable scratch
     set path [file join $scratch $name]
-    set handle [open $path w]
+    set handle [open $path wb]
     puts -nonewline $handle $text
     close $handle
     return $path
