@@ -55,9 +55,9 @@ PD                          power-down, active high
 PH3, PH3B, PH4, PH4B        CMFB phases and their complements
 ==========================  ===========================================
 
-Results on the extracted (rc) netlist, from ``amp_ac`` and ``amp_startup`` in
-``signoff run signoff/ossa.toml`` (run of 2026-12-20, VOCM 0.55 V, VCMI
-0.15 V, NMOS B switch 4/0.13 um):
+Results on the extracted (rc) netlist, from ``amp_ac`` in ``signoff run
+signoff/ossa.toml`` (run of 2026-12-20 that ``doc/ci_budget.rst`` times, VOCM
+0.55 V, VCMI 0.15 V, NMOS B switch 4/0.13 um):
 
 =============================================  ======  =========  ========
 Figure                                         tt      slow_cold  fast_hot
@@ -78,14 +78,14 @@ The worst margin of each loop is taken where its crossover is highest: CH of
 1 pF raises the hold-loop feedback factor more than it loads the output, and
 CH of 0.5 pF is the lightest load in Phi2.
 
-Power-down and start-up on the schematic netlist (``signoff sim
-signoff/ossa.toml amp_startup --schematic``, run of 2026-12-20):
+Power-down and start-up on the extracted netlist (``amp_startup`` in the
+same sign-off run):
 
 =============================================  ======  =========  ========
 Figure                                         tt      slow_cold  fast_hot
 =============================================  ======  =========  ========
-current with PD asserted (nA)                  0.07    0.001      5.8
-NB1 within 5 % after PD release (us)           0.24    0.25       0.22
+current with PD asserted (nA), limit 50        0.08    0.005      5.8
+NB1 within 5 % after PD release (us), limit 2  0.22    0.19       0.19
 =============================================  ======  =========  ========
 
 The bias is a weak-inversion constant-gm loop, so its current is close to
