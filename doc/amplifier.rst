@@ -26,7 +26,7 @@ XMP3, XMP4        4 / 0.5       OUTN, OUTP          PMOS cascodes, gate VCP
 XMP5, XMP6        6 / 1         X1, X2              loads, gate VCMFB, 6 units of XMP12
 XR1               0.5 / 86      RS                  constant-gm resistor (rppd)
 XMN7              1.5 / 1       VCN                 cascode replica, diode
-XR2               0.5 / 194.5   RC                  rppd under XMN7, F1 near 0.17 V
+XR2               0.5 / 194.5   RC                  rppd under XMN7, sets the F1 level
 XMP14             20 / 0.5      VDDA                power-down header, gate PD
 ================  ============  ==================  ===============================
 
@@ -34,7 +34,8 @@ The bias is a constant-gm loop (XMP7, XMN6 with XR1, XMP8, XMN5). Its
 start-up branch (XMP13, XMN11, XMN12) injects current into NB1 until VCN
 rises, and XMN11, gated by VCN, then holds ST near VSS (6 to 8 mV in the
 amp_startup runs). VCN is the gate of a replica of the NMOS cascode that sits
-on XR2, so the fold node stays near 0.17 V at every corner. VCP comes from
+on XR2, which holds the fold node at 0.14 V (slow_cold), 0.18 V (tt) and
+0.23 V (fast_hot) on the schematic operating point. VCP comes from
 the long PMOS diode XMP11 and VBREF from XMP12, a replica of one load unit.
 Every PMOS source except the start-up device is on VDDA, behind the header
 XMP14, so PD cuts every path from VDD to VSS through an off PMOS of L 0.5 um

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Their findings are R1 to R13. Two further cases
-(S1, S2) came from a second reading of the plan against the specification,
-with nothing simulated. Each row gives the failing case, its severity, the
+Rows R1 to R13 are the findings of the design review that came with the
+plan. Two further cases (S1, S2) came from a second reading of the plan
+against the specification, in which nothing was simulated. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where no test covers a row yet, it
 says so, and the open part stands in ``signoff/pending``.
 
@@ -65,9 +64,9 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        35 %.
      - serious
      - VCMI at 0.15 V for the PMOS-input folded cascode.
-     - amp_ac at slow_cold with B at 0.15 V: the tail has 0.47 V across it
-       on the schematic operating point, and A0 is the highest of the three
-       corners.
+     - amp_ac at slow_cold with B at 0.15 V, where A0 is the highest of the
+       three corners. The tail has 0.49 V across it at slow_cold (operating
+       point of the schematic netlist, run of 2026-12-20).
    * - R7
      - CI time: 120 offset runs of the whole block would take 40 minutes.
      - serious
