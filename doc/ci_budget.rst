@@ -3,9 +3,12 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine. The figures below are from
 one ``.ci/run`` on a clean clone of main on this machine (8 cores), run of
-2026-12-20. The stage times come from the stamps that ``make check`` prints,
-the check times from signoff's own report, and the bench times from the
-run folders under ``build/signoff/ossa/spec``.
+2026-12-20. In that run one layout test failed (a GDS reader case that has
+since been fixed), which does not change the times. The stage times come
+from the stamps that ``make check`` prints, the check times from signoff's
+own report, and the bench times from the run folders under
+``build/signoff/ossa/spec``. The last green run on a clean clone took 140 s
+in all, with drc at 13 s and spec at 124 s.
 
 Stages
 ------
