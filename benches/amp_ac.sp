@@ -25,8 +25,10 @@ Vph4b ph4b 0 0
 * BENCH BLOCKS
 * DC-only servo on the CMFB node: it stands in for the settled charge of the
 * switched-capacitor loop, which has no DC operating point, and opens above 1 Hz.
+* Its output is bounded to the supply, because an unbounded servo gives the
+* operating point a second solution with the outputs above VDD.
 .subckt cm_servo outp outn vocm cmfb
-Bcm s 0 v={vdd/2 + 100*((v(outp)+v(outn))/2 - v(vocm))}
+Bcm s 0 v={vdd/2 + vdd/2*tanh(200/vdd*((v(outp)+v(outn))/2 - v(vocm)))}
 Rs s t 1k
 Ls t cmfb 1e9
 .ends
@@ -152,6 +154,7 @@ op
 let current = -i(vddol)*1e6
 let edge = v(oep) - v(oen)
 echo "current_ua = $&current"
+let edge_ok = abs(edge - (v(vbxb) - v(vbxa))) lt 0.02
 echo "edge_swing_v = $&edge"
 
 ac dec 20 1 1e9
@@ -198,7 +201,7 @@ let pm_convert_deg = 180 + ph_c - 360*floor((ph_c + 180)/360)
 let ugf_convert_mhz = ugf_c/1e6
 let cin_ff = cin_f*1e15
 let cin_hf_ff = cin_h*1e15
-let swing_ok = a0_edge_db ge 50
+let swing_ok = a0_edge_db ge 50 & op1.edge_ok
 echo "a0_db = $&a0_db"
 echo "a0_edge_db = $&a0_edge_db"
 echo "ugf_mhz = $&ugf_mhz"

@@ -326,6 +326,15 @@ Open points
   margin is taken, and ``.option rshunt=1e12`` is part of the testbench,
   because the extracted netlist's operating point did not converge at tt and
   slow_cold without it.
+* The CI run of commit 3a8bd0e failed amp_range at fast_hot (swing_ok 0),
+  although the same deck gave 1 here. With ``itl1=500`` the fast_hot deck
+  reproduced it: the open-loop copy at VOCM +/-0.16 V settled at 4.16 and
+  4.05 V with its CMFB node at 32 V, a solution that the unbounded servo
+  allowed, and A0 read -3.6 dB. The servo output is now bounded to 0 to VDD
+  by a tanh, and swing_ok also asks that the differential output of that
+  copy lies within 20 mV of the set 0.32 V, so a wrong operating point fails
+  the row instead of measuring it. With the bound, the fast_hot deck gives
+  52.16 dB whether ``itl1`` is left alone or set to 200 or 500.
 * The SC-CMFB of the earlier sizing held the output common mode 6 mV low at
   tt, 23 mV low at slow_cold and 14 mV high at fast_hot, because VBREF differs
   from the VCMFB level the loads need. It was not measured again for the
