@@ -39,14 +39,17 @@ test:
 signoff: all
 	signoff run signoff/ossa.toml
 
-# Stage stamps for doc/ci_budget.rst
+# Stage stamps for doc/ci_budget.rst. The tests run after a failed sign-off
+# too, and the target fails at the end.
 check:
 	@echo "stage build $$(date +%s)"
 	$(MAKE) all
 	@echo "stage signoff $$(date +%s)"
-	signoff run signoff/ossa.toml
+	rm -f build/signoff.failed
+	signoff run signoff/ossa.toml || touch build/signoff.failed
 	@echo "stage tests $$(date +%s)"
 	tclsh tests/all.tcl
 	@echo "stage end $$(date +%s)"
+	test ! -e build/signoff.failed
 
 .PHONY: all test signoff check
