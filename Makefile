@@ -8,7 +8,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 LIB = $(wildcard lodica/*.tcl)
 
-all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice
+all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice build/lodica/ossa.sizes
 
 # GM/ID TABLES
 build/gmid/done: $(LIB)
@@ -18,6 +18,10 @@ build/gmid/done: $(LIB)
 # SIZING AND SCHEMATIC
 build/lodica/ossa_amp.sizes: build/gmid/done designs/ossa.tcl $(LIB)
 	$(LODICA) size ossa
+
+# the network is sized in the same run
+build/lodica/ossa.sizes: build/lodica/ossa_amp.sizes
+	test -s $@
 
 build/xschem/ossa_amp.sch: build/lodica/ossa_amp.sizes xschem/ossa_amp.sch
 	$(LODICA) schematic ossa
@@ -33,7 +37,7 @@ build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spi
 	test -s $@
 
 # CHECKS
-test:
+test: all
 	tclsh tests/all.tcl
 
 signoff: all

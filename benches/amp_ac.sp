@@ -5,7 +5,9 @@ OSSA amplifier: open-loop gain, loop margins, input capacitance and current
 * differential, with the returned ratios combined in the control block.
 
 .param vocm=0.55 vcmi=0.15 swing=0.16
-.param ch_hold=1p ch_convert=0.5p cc=2.75p ci=150f ca=4p cload=0.2p cload_ol=1p
+* CH, CC and Ci of the size dictionary (build/lodica/ossa.sizes), ten, 97 and
+* three units of 50 fF
+.param ch_hold=0.5p ch_convert=0.5p cc=4.85p ci=150f ca=4p cload=0.2p cload_ol=1p
 .param vbx={2*vcmi-vocm}
 
 * SUPPLIES AND PHASES

@@ -31,7 +31,17 @@ dict set design fixed {
     MN15 {model sg13_lv_nmos w 1 l 0.13 ng 1 m 1}
 }
 
-# CMFB
-dict set design cmfb c1 {w 7.5 l 7.5}
-dict set design cmfb c2 {w 5 l 5}
+# CAPACITOR UNIT
+# cap_cmim square of about 50 fF at tt with the sidewall term; every capacitor
+# of the block is a whole number of these
+dict set design unit {w 5.72 l 5.72}
+
+# CAPACITOR NETWORK, in units
+dict set design network cc_ratio 8
+dict set design network ch_units {10 20}
+
+# CMFB, in units
+
+dict set design cmfb c1 2
+dict set design cmfb c2 1
 dict set design cmfb switch {nmos 0.5 pmos 1 l 0.13}

@@ -40,9 +40,10 @@ the long PMOS diode XMP11 and VBREF from XMP12, a replica of one load unit.
 Every PMOS source except the start-up device is on VDDA, behind the header
 XMP14, so PD cuts every path from VDD to VSS through an off PMOS of L 0.5 um
 or more. PD also pulls NB1 and VCN to VSS. The common mode is set by a
-switched-capacitor CMFB with C1, C2 (7.5 x 7.5 um MIM) from the outputs to
-VCMFB and C3, C4 (5 x 5 um) refreshed to VOCM and VBREF in Phi3 and placed
-across C1, C2 in Phi4.
+switched-capacitor CMFB with C1, C2 (two 50 fF MIM units each) from the
+outputs to VCMFB and C3, C4 (one unit each) refreshed to VOCM and VBREF while
+PH3 is high and placed across C1, C2 while PH4 is high. The unit is the one
+of the capacitor network (``doc/ossa_analysis.rst``).
 
 ==========================  ===========================================
 Port                        Function
@@ -57,8 +58,9 @@ PH3, PH3B, PH4, PH4B        CMFB phases and their complements
 ==========================  ===========================================
 
 Results on the extracted (rc) netlist, from ``amp_ac`` in ``signoff run
-signoff/ossa.toml`` (run of 2026-12-20 that ``doc/ci_budget.rst`` times, VOCM
-0.55 V, VCMI 0.15 V, NMOS B switch 4/0.13 um):
+signoff/ossa.toml`` (run of 2026-12-20 with the CMFB capacitors in units and
+CH and CC of the size dictionary, VOCM 0.55 V, VCMI 0.15 V, NMOS B switch
+4/0.13 um):
 
 =============================================  ======  =========  ========
 Figure                                         tt      slow_cold  fast_hot
@@ -66,18 +68,19 @@ Figure                                         tt      slow_cold  fast_hot
 current (uA), limit 56 at tt, 78 at fast_hot   46.3    26.9       71.5
 A0 at VOCM (dB), limit 50                      56.6    59.9       54.1
 A0 at VOCM +/-0.16 V (dB), limit 50            56.4    59.7       52.2
-open-loop UGF, 1 pF load (MHz)                 34.4    28.7       40.7
-hold-loop PM, CH 1 pF (deg), limit 60          83.7    83.8       84.1
-hold-loop crossover (MHz)                      9.07    7.72       10.7
-conversion-loop PM, CH 0.5 pF (deg), limit 60  93.1    92.8       94.4
-conversion-loop crossover (MHz)                1.21    0.97       1.41
-input capacitance at 10 kHz (fF)               1144    1230       1048
+open-loop UGF, 1 pF load (MHz)                 33.6    28.3       39.6
+hold-loop PM (deg), limit 60                   88.1    90.2       88.5
+hold-loop crossover (MHz)                      4.15    3.50       4.89
+conversion-loop PM (deg), limit 60             92.7    92.7       93.8
+conversion-loop crossover (MHz)                1.23    0.99       1.45
+input capacitance at 10 kHz (fF)               1142    1225       1047
 input capacitance at 10 MHz (fF)               404     432        410
 =============================================  ======  =========  ========
 
-The worst margin of each loop is taken where its crossover is highest: CH of
-1 pF raises the hold-loop feedback factor more than it loads the output, and
-CH of 0.5 pF is the lightest load in Phi2.
+Both loops use CH of 0.5 pF, CC of 4.85 pF and Ci of 150 fF from the size
+dictionary, with C_A of 4 pF in Phi2. The earlier run with CH of 1 pF and CC
+of 2.75 pF gave hold-loop margins of 83.7 to 84.1 degrees at 7.7 to
+10.7 MHz.
 
 Power-down and start-up on the extracted netlist (``amp_startup`` in the
 same sign-off run):

@@ -38,8 +38,14 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - A0 at least 50 dB at every corner. The prediction is for the held
        output with the circuit's own noise gain, recovery residue, VA,cm and
        coupling terms.
-     - A0 part: amp_gain row, 54.1 to 59.9 dB. Prediction: not covered yet
-       (``ossa:spec:predicted_error``).
+     - A0 part: amp_gain row, 54.1 to 59.9 dB. The behavioural testbench
+       ``benches/ossa_behav.sp`` against the procs at 20 to 50 dB and 0.5 to
+       4 pF (``doc/ossa_analysis.rst``): the held output of eq. 24 misses
+       the first steps, LODICA's recursion agrees within 0.5 % (tests
+       simulate-carry, ossa-steps-1). ``lodica predict ossa`` gives 0.19 to
+       0.23 % and is 1.10 times the behavioural testbench at tt (test
+       predict-7). The predicted_error row itself waits for the transfer
+       bench (``ossa:spec:predicted_error``).
    * - R3
      - Pump wells tied to the stage source forward-bias the drain junction by
        about 1.5 V; the output stays at 1.2 V.
@@ -98,9 +104,12 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        330 to 370 fF, not Cgg.
      - moderate
      - LODICA uses Cgg + (1 + gm_in/gm_cas) Cgd for the CC rule and beta.
-     - amp_ac prints the input capacitance at 10 MHz (cin_hf_ff, 404 fF at
-       tt) and at 10 kHz (cin_ff, 1144 fF at tt). The second figure shows a
-       new case, below the table.
+     - LODICA's form from the tt tables (502 fF) against amp_ac on the
+       schematic at tt: 1.29 times the 10 MHz figure of 389 fF (test
+       ossa-cin-bench-1, bound 1.35) and 0.46 times the 10 kHz figure of
+       1082 fF (test ossa-cin-bench-2, a listed miss). The settled figure
+       is the new case below the table. CC is sized by the rule on the
+       form at every corner (97 units, 4.85 pF).
    * - R12
      - A0 of 46 dB gives sigma_d/A0^2 of 0.13 % with the CC/(CC+Cin) factor.
      - moderate
@@ -133,7 +142,11 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - The prediction takes A0, gm and the VA,cm term from the corner's
        gm/ID tables and the size dictionary, and only parasitic capacitances
        from the extraction.
-     - Not covered yet: the prediction is not written
+     - ``lodica predict ossa`` takes A0, gm and the input capacitance from
+       the corner's tables, the unit current and R2 from an ngspice run of
+       the bias core with the sized resistors, and the capacitors from the
+       size dictionaries. VA,cm and the coupling are inputs. The row stays
+       open until the transfer bench passes the extracted parasitics in
        (``lodica:review:prediction_inputs``).
 
 Findings of the amplifier work
@@ -144,8 +157,10 @@ Findings of the amplifier work
   with a gain of about A0 over gm/gds of XMN3 (21.6 at tt), so the input
   capacitance at 10 kHz is 1.05 to 1.23 pF, against 404 to 432 fF at 10 MHz.
   With CC of 2.75 pF the feedback factor in Phi2 then falls to about 0.021.
-  The CC rule of eq. 28 (CC at least 8 Cin) would ask for about 9 pF. The
-  capacitor network is sized in the next issue, and this case goes with it.
+  The CC rule of eq. 28 (CC at least 8 Cin) would ask for about 9 pF. LODICA
+  sizes CC on the plan's form instead (4.85 pF). With the settled figure the
+  predicted error at tt rises 1.34 times (``doc/ossa_analysis.rst``), which
+  the transfer bench must settle.
 * The constant-gm bias runs in weak inversion, so its current follows
   n UT ln(K) / R1. It is close to PTAT and spreads from 26.9 uA at slow_cold to
   71.5 uA at fast_hot, not 0.7 to 1.4 times typical. gm at

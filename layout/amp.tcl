@@ -8,6 +8,7 @@ layout::run {
     layout::divide {XMN1 XMN2} 2
     layout::divide XR1 2
     layout::divide XR2 5
+    layout::divide {XC1 XC2} 2
     layout::wide {VDD VDDA VSS} 1.0
     layout::match {INP INN}
     layout::match {F1 F2}
@@ -24,7 +25,7 @@ layout::run {
     layout::row pbias {XMP7 XMP8 XMP10 XMP11 XMP12 XMP13}
     layout::row pswitch {XMP20 XMP21 XMP22 XMP23 XMP24 XMP25 XMP26 XMP27}
     layout::row nswitch {XMN20 XMN21 XMN22 XMN23 XMN24 XMN25 XMN26 XMN27}
-    layout::row caps {XC1 XC2 XC3 XC4}
+    layout::row caps {XC1_1 XC2_1 XC2_2 XC1_2 XC3 XC4}
     layout::row resistors {XR1_1 XR1_2 XR2_1 XR2_2 XR2_3 XR2_4 XR2_5}
 
     # WELLS AND RINGS

@@ -437,7 +437,8 @@ proc layout::cap_cell {width length} {
 
 # Pieces of a MOS get ng*m/count fingers unless FINGERS (per piece) is given;
 # then the total width is kept and the finger width changes, which LVS allows
-# because parallel devices are merged.
+# because parallel devices are merged. A MIM capacitor is divided into its m
+# units, drawn in parallel.
 proc layout::divide {instances count {fingers {}}} {
     variable cell
     if {![string is integer -strict $count] || $count < 1} {
@@ -452,6 +453,10 @@ proc layout::divide {instances count {fingers {}}} {
         }
         if {$fingers ne "" && [dict get $cell devices $instance kind] ni {nmos pmos}} {
             error "divide: $instance is no MOS, so it has no fingers"
+        }
+        set device [dict get $cell devices $instance]
+        if {[dict get $device kind] eq "cap"} {
+            cap_split $instance $device $count
         }
         dict set cell pieces $instance $count
         dict set cell fingers $instance $fingers
@@ -602,12 +607,7 @@ proc layout::draw_item {piece x y} {
     switch -- [dict get $device kind] {
         nmos - pmos {return [draw_mos $piece $device $count $x $y]}
         res {return [draw_res $piece $device $count $x $y]}
-        cap {
-            if {$count != 1 || [dict get $device m] != 1} {
-                error "$instance: only MIM capacitors with m=1, in one piece, are drawn"
-            }
-            return [draw_cap $piece $device $x $y]
-        }
+        cap {return [draw_cap $piece $device $count $x $y]}
     }
 }
 
@@ -649,6 +649,15 @@ proc layout::res_split {instance device count} {
         error "$instance: bent resistors (b > 0) are not drawn"
     }
     return [on_grid $instance "piece length" [expr {[dict get $device l] / $count}]]
+}
+
+# Width and length of each of COUNT capacitor pieces in parallel
+proc layout::cap_split {instance device count} {
+    set units [expr {int(round([dict get $device m]))}]
+    if {$count != $units} {
+        error "$instance: piece count $count differs from m=$units (a MIM capacitor is drawn as one piece per unit)"
+    }
+    return [list [dict get $device w] [dict get $device l]]
 }
 
 # Upright resistor. The strap of the lower end runs up beside the body, so
@@ -722,8 +731,9 @@ proc layout::draw_mos {piece device count x y} {
 
 # MIM with both plates brought down to metal2 above the cap: the bottom plate
 # through a Metal5 tab, the top plate through TopMetal1 and TopVia1.
-proc layout::draw_cap {piece device x y} {
-    set geometry [cap_cell [dict get $device w] [dict get $device l]]
+proc layout::draw_cap {piece device count x y} {
+    lassign [cap_split [lindex [dict get [pieces] $piece] 0] $device $count] width length
+    set geometry [cap_cell $width $length]
     lassign [dict get $geometry bbox] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
     set oy [expr {$y - $by1}]
@@ -764,7 +774,8 @@ proc layout::stack {x y top} {
 
 # ROUTING
 
-# Nodes of a piece. Resistor pieces are in series, joined by nodes of their own.
+# Nodes of a piece. Resistor pieces are in series, joined by nodes of their
+# own, and the pieces of a MOS or capacitor are in parallel.
 proc layout::piece_pins {piece} {
     variable cell
     lassign [dict get [pieces] $piece] instance index count

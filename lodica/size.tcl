@@ -11,7 +11,7 @@ proc lodica::size::read_design {path} {
     if {[catch {source $path} message]} {
         error "lodica: $path does not read: $message"
     }
-    foreach key {kit corner bias amp fixed cmfb} {
+    foreach key {kit corner bias amp fixed unit network cmfb} {
         if {![dict exists $design $key]} {
             error "lodica: $path has no '$key'"
         }
@@ -34,12 +34,18 @@ proc lodica::size::positive {name value} {
     return $value
 }
 
-# Gate voltage that carries a current density, by bisection on gm/ID
-proc lodica::size::vgs_at {device corner id_w l vds} {
+# Table point that carries a current density, by bisection on gm/ID
+proc lodica::size::at_density {device corner id_w l vds} {
     set low 3.0
-    set high 28.0
     set at_low [lodica::gmid::lookup $device $corner $low $l $vds]
-    set at_high [lodica::gmid::lookup $device $corner $high $l $vds]
+
+    # weak inversion in the cold reaches past 28; take the highest gm/ID the table has
+    for {set high 40.0} {$high > 20.0} {set high [expr {$high - 1.0}]} {
+        if {![catch {lodica::gmid::lookup $device $corner $high $l $vds} at_high]} break
+    }
+    if {$high <= 20.0} {
+        error "lodica: the $device table at $corner reaches no gm/ID of 20 at L $l um"
+    }
     if {$id_w > [dict get $at_low id_w] || $id_w < [dict get $at_high id_w]} {
         error "lodica: current density $id_w A/um at L $l um lies outside gm/ID $low to $high"
     }
@@ -52,7 +58,11 @@ proc lodica::size::vgs_at {device corner id_w l vds} {
             set high $middle
         }
     }
-    return [dict get $at vgs]
+    return [dict set at gm_id $middle]
+}
+
+proc lodica::size::vgs_at {device corner id_w l vds} {
+    return [dict get [at_density $device $corner $id_w $l $vds] vgs]
 }
 
 # rppd length in um for a resistance, from the kit symbol's formula
@@ -227,9 +237,14 @@ proc lodica::size::amp {design} {
     }
 
     # CMFB
+    set unit_w [positive "unit w" [get $design unit w]]
+    set unit_l [positive "unit l" [get $design unit l]]
     foreach {name cap} {C1 c1 C2 c1 C3 c2 C4 c2} {
-        set c [get $design cmfb $cap]
-        dict set sizes $name [dict create model cap_cmim w [dict get $c w] l [dict get $c l] m 1]
+        set count [get $design cmfb $cap]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "lodica: cmfb $cap must be a whole number of units, got '$count'"
+        }
+        dict set sizes $name [dict create model cap_cmim w $unit_w l $unit_l m $count]
     }
     set switch [get $design cmfb switch]
     foreach k {20 21 22 23 24 25 26 27} {

@@ -4,6 +4,7 @@ namespace import -force ::tcltest::*
 namespace eval ::layouttest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable probe [file join $root tests cases layout_probe]
+    variable units [file join $root tests cases cap_units]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         lodica_layout_[pid]]
     file delete -force $scratch
@@ -76,6 +77,27 @@ proc ::layouttest::magic {script {settings {}}} {
     }
     array set ::env $saved
     return [list $code $output]
+}
+
+proc ::layouttest::units_cell {} {
+    variable units
+    variable scratch
+    layout::begin cap_units -netlist [file join $units cap_units.spice] \
+        -sizes [file join $units cap_units.sizes] -gds [file join $scratch unused.gds]
+}
+
+# Capacitor case script with some lines replaced, run from the scratch folder
+proc ::layouttest::units_script {name changes} {
+    variable units
+    set handle [open [file join $units cap_units.tcl]]
+    set text [read $handle]
+    close $handle
+    lappend changes {set here [file dirname [file normalize [info script]]]} [list set here $units]
+    foreach {old new} $changes {
+        if {[string first $old $text] < 0} {error "no '$old' in the capacitor case script"}
+        set text [string map [list $old $new] $text]
+    }
+    return [scratch_file $name $text]
 }
 
 proc ::layouttest::draw_probe {settings} {
@@ -430,6 +452,29 @@ test layout-split-7 {bent resistor fails} -body {
     layout::res_split XR1 [dict replace [dict get $layout::cell devices XR1] b 1] 1
 } -returnCodes error -result {XR1: bent resistors (b > 0) are not drawn}
 
+test layout-cap-1 {capacitor in as many pieces as units, in parallel} -body {
+    units_cell
+    layout::divide XC1 2
+    set device [dict get $layout::cell devices XC1]
+    list [layout::pieces] [lmap piece {XC1_1 XC1_2 XC2} {layout::piece_pins $piece}] \
+        [layout::cap_split XC1 $device 2]
+} -result {{XC1_1 {XC1 1 2} XC1_2 {XC1 2 2} XC2 {XC2 1 1}} {{A B} {A B} {B C}} {5.72 5.72}}
+
+test layout-cap-2 {capacitor divided into more pieces than units fails} -body {
+    units_cell
+    layout::divide XC1 3
+} -returnCodes error -result {XC1: piece count 3 differs from m=2 (a MIM capacitor is drawn as one piece per unit)}
+
+test layout-cap-3 {single-unit capacitor divided fails} -body {
+    units_cell
+    layout::divide XC2 2
+} -returnCodes error -result {XC2: piece count 2 differs from m=1 (a MIM capacitor is drawn as one piece per unit)}
+
+test layout-cap-4 {undivided capacitor of two units fails} -body {
+    units_cell
+    layout::cap_split XC1 [dict get $layout::cell devices XC1] 1
+} -returnCodes error -result {XC1: piece count 1 differs from m=2 (a MIM capacitor is drawn as one piece per unit)}
+
 test layout-wide-1 {supply width at the limit} -body {
     probe_cell
     layout::wide VDD 0.30
@@ -468,6 +513,25 @@ test layout-magic-4 {no KLayout Python leaves no GDS} -body {
     set gds [file join $scratch build nopython.gds]
     lassign [draw_probe [list LAYOUT_GDS $gds PYTHON_EXE [file join $scratch nopython]]] code output
     list $code [file exists $gds] [regexp {layout: EXTBlock not added} $output]
+} -result {1 0 1}
+
+test layout-magic-5 {capacitor units drawn from one shared cell} -body {
+    set gds [file join $scratch build units.gds]
+    set script [units_script units.tcl [list "    layout::draw\n" \
+        "    layout::draw\n    puts \"RESULT \[dict values \[dict get \$layout::cell generated\]\]\"\n"]]
+    lassign [magic $script [list LAYOUT_GDS $gds]] code output
+    set generated {}
+    regexp -line {^RESULT (.*)$} $output -> generated
+    list $code [file isfile $gds] [layout::unlabelled_ports $gds cap_units {A B C}] $generated
+} -result {0 1 {} cap_units_cap_cmim_1}
+
+test layout-magic-6 {undivided capacitor of two units stops the drawing} -body {
+    set gds [file join $scratch build undivided.gds]
+    set script [units_script undivided.tcl [list "    layout::divide XC1 2\n" "" \
+        "{XC1_1 XC2 XC1_2}" "{XC1 XC2}"]]
+    lassign [magic $script [list LAYOUT_GDS $gds]] code output
+    list $code [file exists $gds] \
+        [regexp {layout: XC1: piece count 1 differs from m=2 \(a MIM capacitor is drawn as one piece per unit\)} $output]
 } -result {1 0 1}
 
 test layout-generate-1 {sizes with equal toolkit hashes get cells of their own} -body {

@@ -357,26 +357,26 @@ C {lab_pin.sym} 460 1000 2 0 {name=l_MN15_B sig_type=std_logic lab=VSS}
 T {CMFB} -40 1120 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1
 model=cap_cmim
-w=7.5u
-l=7.5u
-m=1
+w=5.72u
+l=5.72u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 0 1170 2 0 {name=l_C1_c0 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 0 1230 2 0 {name=l_C1_c1 sig_type=std_logic lab=VCMFB}
 C {sg13g2_pr/cap_cmim.sym} 220 1200 0 0 {name=C2
 model=cap_cmim
-w=7.5u
-l=7.5u
-m=1
+w=5.72u
+l=5.72u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1170 2 0 {name=l_C2_c0 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 220 1230 2 0 {name=l_C2_c1 sig_type=std_logic lab=VCMFB}
 C {sg13g2_pr/cap_cmim.sym} 440 1200 0 0 {name=C3
 model=cap_cmim
-w=5u
-l=5u
+w=5.72u
+l=5.72u
 m=1
 spiceprefix=X
 }
@@ -384,8 +384,8 @@ C {lab_pin.sym} 440 1170 2 0 {name=l_C3_c0 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 440 1230 2 0 {name=l_C3_c1 sig_type=std_logic lab=LP}
 C {sg13g2_pr/cap_cmim.sym} 660 1200 0 0 {name=C4
 model=cap_cmim
-w=5u
-l=5u
+w=5.72u
+l=5.72u
 m=1
 spiceprefix=X
 }

@@ -8,8 +8,10 @@ The first block is the OSSA capacitance-to-voltage converter of a duty-cycled ME
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables, sizes the amplifier from `designs/ossa.tcl`, writes the sized schematic, netlists it with xschem and draws the layout in Magic (all under `build/`) |
+| `make` | sweeps the gm/ID tables, sizes the amplifier and the capacitor network from `designs/ossa.tcl`, writes the sized schematic, netlists it with xschem and draws the layout in Magic (all under `build/`) |
 | `make check` | the test command: `make`, then `signoff run signoff/ossa.toml`, then the tcltest suites (`tests/all.tcl`) |
+
+After `make`, `tclsh lodica/lodica predict ossa --corner tt` prints LODICA's predicted gain error of the held output at a corner, and `tclsh lodica/lodica budget ossa` the budget of `doc/ossa_analysis.rst` at every corner.
 
 `.ci/run` installs Tcl and tcllib when they are missing, checks that the tools below are on PATH, runs `make check` with an xschem folder in HOME, prints `signoff/pending`, and fails when sign-off says FAIL or a test fails.
 
