@@ -69,15 +69,15 @@ current (uA), limit 56 at tt, 78 at fast_hot   46.3    26.9       71.5
 A0 at VOCM (dB), limit 50                      56.6    59.9       54.1
 A0 at VOCM +/-0.16 V (dB), limit 50            56.4    59.7       52.2
 open-loop UGF, 1 pF load (MHz)                 33.6    28.3       39.6
-hold-loop PM (deg), limit 60                   88.1    90.2       88.5
-hold-loop crossover (MHz)                      4.15    3.50       4.89
+hold-loop PM (deg), limit 60                   88.2    90.3       88.6
+hold-loop crossover (MHz)                      4.11    3.47       4.85
 conversion-loop PM (deg), limit 60             92.7    92.7       93.8
 conversion-loop crossover (MHz)                1.23    0.99       1.45
 input capacitance at 10 kHz (fF)               1142    1225       1047
 input capacitance at 10 MHz (fF)               404     432        410
 =============================================  ======  =========  ========
 
-Both loops use CH of 0.5 pF, CC of 4.85 pF and Ci of 150 fF from the size
+Both loops use CH of 0.5 pF, CC of 4.9 pF and Ci of 150 fF from the size
 dictionary, with C_A of 4 pF in Phi2. The earlier run with CH of 1 pF and CC
 of 2.75 pF gave hold-loop margins of 83.7 to 84.1 degrees at 7.7 to
 10.7 MHz.

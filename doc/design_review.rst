@@ -42,8 +42,8 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        ``benches/ossa_behav.sp`` against the procs at 20 to 50 dB and 0.5 to
        4 pF (``doc/ossa_analysis.rst``): the held output of eq. 24 misses
        the first steps, LODICA's recursion agrees within 0.5 % (tests
-       simulate-carry, ossa-steps-1). ``lodica predict ossa`` gives 0.19 to
-       0.23 % and is 1.10 times the behavioural testbench at tt (test
+       simulate-carry, ossa-steps-1). ``lodica predict ossa`` gives 0.18 to
+       0.21 % and is 1.13 times the behavioural testbench at tt (test
        predict-7). The predicted_error row itself waits for the transfer
        bench (``ossa:spec:predicted_error``).
    * - R3
@@ -104,12 +104,12 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        330 to 370 fF, not Cgg.
      - moderate
      - LODICA uses Cgg + (1 + gm_in/gm_cas) Cgd for the CC rule and beta.
-     - LODICA's form from the tt tables (502 fF) against amp_ac on the
-       schematic at tt: 1.29 times the 10 MHz figure of 389 fF (test
-       ossa-cin-bench-1, bound 1.35) and 0.46 times the 10 kHz figure of
-       1082 fF (test ossa-cin-bench-2, a listed miss). The settled figure
-       is the new case below the table. CC is sized by the rule on the
-       form at every corner (97 units, 4.85 pF).
+     - LODICA's form from the tt tables (548 fF) against amp_ac on the
+       schematic at tt: 1.41 times the 10 MHz figure of 389 fF (test
+       ossa-cin-bench-1, bound 1.35, a listed miss) and 0.51 times the
+       10 kHz figure of 1082 fF (test ossa-cin-bench-2, a listed miss).
+       The settled figure is the new case below the table. CC is sized by
+       the rule on the form at every corner (98 units, 4.90 pF).
    * - R12
      - A0 of 46 dB gives sigma_d/A0^2 of 0.13 % with the CC/(CC+Cin) factor.
      - moderate
@@ -158,11 +158,113 @@ Findings of the amplifier work
   capacitance at 10 kHz is 1.05 to 1.23 pF, against 404 to 432 fF at 10 MHz.
   With CC of 2.75 pF the feedback factor in Phi2 then falls to about 0.021.
   The CC rule of eq. 28 (CC at least 8 Cin) would ask for about 9 pF. LODICA
-  sizes CC on the plan's form instead (4.85 pF). With the settled figure the
-  predicted error at tt rises 1.34 times (``doc/ossa_analysis.rst``), which
+  sizes CC on the plan's form instead (4.90 pF). With the settled figure the
+  predicted error at tt rises 1.35 times (``doc/ossa_analysis.rst``), which
   the transfer bench must settle.
 * The constant-gm bias runs in weak inversion, so its current follows
   n UT ln(K) / R1. It is close to PTAT and spreads from 26.9 uA at slow_cold to
   71.5 uA at fast_hot, not 0.7 to 1.4 times typical. gm at
   slow_cold stays at about 340 uS per side because gm/ID rises in the cold.
   The cell meets 56 uA at tt and 78 uA at fast_hot with that spread.
+
+Review of the capacitor network
+-------------------------------
+
+The network of ``doc/ossa_analysis.rst`` (unit of 50 fF, CC 4.85 pF at the
+time, now 4.90 pF, CH 0.5 pF, C2 across C1 in Phi3) went to a fresh reviewer with the
+requirements and the change only. The reviewer worked each case by hand
+and with ngspice on a linear half-circuit with the change's gm and A0, a
+fold-node model fitted to amp_ac, and kit models for the switches. The real
+amplifier was not part of those runs. Rows N1 to N7 are its findings as
+reported, with our fix and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The hold loop has tau of 35 ns at slow_cold (feedback factor 0.086).
+       Charge that C2's output switches inject when Phi3 falls, 10 ns
+       before Phi1 ends, is still on the output when CC stores its error.
+       With 0.37 fC at slow_cold and 0.84 fC at fast_hot (a 4/0.13 and
+       8/0.13 um gate assumed) the reading moves 0.46 % and 2.1 %, and the
+       fast_hot gain error reaches about 2.2 %.
+     - serious
+     - Phi3 must end at least five hold time constants (about 180 ns)
+       before Phi1 falls, which goes to the clock generator's nesting
+       margins. C2's switches stay at minimum size (0.5/0.13 and
+       1/0.13 um in ``ossa_amp``).
+     - Not covered yet: the clock generator and the transfer bench are not
+       built (``lodica:review:phi3_end``).
+   * - N2
+     - LODICA's recovery residue is low: 0.37 % at slow_cold and 4 pF
+       against 0.63 % in the reviewer's model, which adds the output and
+       fold-node capacitance and the PM step delay. With the 0.2 pF load
+       kept in Phi2 the parasitic shift is 1.02 %, over the 1 % row; with
+       the load on the Phi3 strobe it is 0.61 %.
+     - moderate to serious
+     - The strobe of S1 keeps the load out of Phi2. The phase-2 crossover
+       by LODICA is 1.09 to 1.20 times amp_ac's on the schematic and 1.32
+       to 1.45 times on the extracted netlist, so the extracted output and
+       B capacitances must enter the prediction, and CH may go below
+       10 units (the reviewer found 0.57 % at 6 units with the load kept).
+       The choice waits for the transfer and pcrr benches.
+     - Test ossa-crossover-1 (LODICA against amp_ac on the schematic at
+       tt). The parasitic row is not covered yet
+       (``lodica:review:recovery_residue``).
+   * - N3
+     - Without the input loop VA,cm runs from -17.9 to +19.8 mV. The K step
+       must run from 0.550 to 0.669 V over the MIM spread, which K cannot
+       make between VREF and VSS.
+     - moderate
+     - K is driven from the references between a Phi1 level of about
+       0.8 V and a Phi2 level that the loop trims over 0.08 to 0.3 V,
+       so it never needs VREF. Otherwise Ccomp grows to 21 units.
+     - Not covered yet (``lodica:cell:ossa_references``).
+   * - N4
+     - A prediction that adds VA,cm at the loop's 2 mV bound reads about
+       2 times the simulated error when the loop holds 0.2 mV.
+     - moderate
+     - ``lodica predict`` takes VA,cm as a signed input (the transfer bench
+       prints it) and is zero by default. Only the budget table uses the
+       2 mV bound.
+     - Test predict-9 (both signs against VA,cm/VR).
+   * - N5
+     - If Phi4 ran only inside Phi2, C2 would never be refreshed during the
+       wake count, and the CMFB would need 10 to 12 periods after release.
+       With the bias and the input loop the wake would take 15 to 21 us.
+     - moderate
+     - Phi3 and Phi4 run during the wake count while Phi1 is held, as the
+       plan and the clock generator issue state. The CMFB node may also be
+       precharged to VBREF during power-down.
+     - Not covered yet: wake_time row (``lodica:cell:ossa_clkgen``).
+   * - N6
+     - 262 units (with CC at 97 units, as reviewed), about 360 with
+       dummies and spacers, take 19000 to 37000 um2 depending on the
+       top-plate routing, against 40000 um2 for the whole block (stretch
+       row). CC is 194 of the units. CC of 60
+       units raised the error by only 0.03 % in the reviewer's model.
+     - minor
+     - CC keeps the plan's rule (at least 8 Cin by the tables' form). The
+       area trade is taken up with the capacitor array.
+     - Not covered yet (``lodica:stretch:area``).
+   * - N7
+     - CC meets 8 Cin at fast_hot with 1 % to spare, and only 3.6 Cin
+       against the settled 1.23 pF.
+     - minor
+     - CC is the least count that meets the rule. ``doc/ossa_analysis.rst``
+       states which Cin the rule uses and gives the settled figure.
+     - Tests ossa-ccrule-1 and ossa-ccrule-2; ossa-cin-bench-2 (listed
+       miss).
+
+Cases that the reviewer found fine: the hold loop settles the step of C2
+and the strobed load at the start of Phi3 to 1 uV within 365 ns at
+slow_cold, the B switch is 288 Ohm there, kT/C on CH gives about 0.23 aF in
+100 Hz, the settled input capacitance does not worsen the residue, the
+holding error at tt is 0.16 %, and the output reaches 90 % in two held
+outputs.

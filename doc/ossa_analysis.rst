@@ -15,7 +15,7 @@ Capacitor (per side)       Units  Value at tt   Chosen by
 =========================  =====  ============  ==========================================
 Ci (CIP, CIN)              3      150 fF        ci_nom of the specification
 CH (CHP, CHN)              10     500 fF        least recovery residue, 10 to 20 units
-CC (CCP, CCN)              97     4.85 pF       CC at least 8 Cin at every corner
+CC (CCP, CCN)              98     4.90 pF       CC at least 8 Cin at every corner
 Ccomp (CKP, CKN)           18     900 fF        the sensor's 905 fF rest capacitance
 C1 of the CMFB             2      100 fF        design
 C2 of the CMFB             1      50 fF         design
@@ -23,20 +23,20 @@ C2 of the CMFB             1      50 fF         design
 
 The input capacitance in the CC rule and in the feedback factor is
 Cgg + (1 + gm_in/gm_cas) Cgd of the input device, from the tables at each
-corner (474 to 541 fF). The largest need is at fast_hot, where the unit is
-smallest, so CC has 97 units and is 8.08 Cin there and 9.65 Cin at tt.
+corner (548 to 622 fF). The largest need is at fast_hot, where the unit is
+smallest, so CC has 98 units and is 8.01 Cin there and 8.94 Cin at tt.
 
 CH trades the recovery step against the settling in Phi2. The step
 Ci/(Ci + C1 + CH) falls as CH grows, but the time constant grows with it, and
 with 450 ns of settling the residue wins. The product is least at the lower
 end of the plan's range at every corner, so LODICA takes 10 units. The
-worst corner is slow_cold with 4 pF of parasitic (0.37 % at 10 units against
-1.08 % at 20). CH also keeps the holding condition, CH at least ten times
-CC/A0 (69 to 92 fF).
+worst corner is slow_cold with 4 pF of parasitic (0.44 % at 10 units against
+1.20 % at 20). CH also keeps the holding condition, CH at least ten times
+CC/A0 (48 to 82 fF).
 
 Ccomp cancels the sensor's common-mode charge when K steps by
 VR C_rest/Ccomp, 0.603 V with the tt value. The MIM spread then leaves
-VA,cm at -11.3 mV at slow_cold and +11.7 mV at fast_hot (nominal parasitic),
+VA,cm at -11.0 mV at slow_cold and +11.7 mV at fast_hot (nominal parasitic),
 which the input common-mode loop must remove.
 
 We connect C2 across C1 in Phi3, inside Phi1, and refresh it in Phi4, the
@@ -79,7 +79,7 @@ of 12 steps takes about 0.2 s.
 
 The tables below were printed by ``benches/ossa_study.tcl`` (run of
 2026-12-20 on the build of that day). The bench uses the network above and
-the tt input capacitance of 502 fF. The amplifier has gm of 10 mS, so every
+the tt input capacitance of 548 fF. The amplifier has gm of 10 mS, so every
 step settles, and A0 of 20, 30, 40 and 50 dB. Each figure is the gain error
 1 - Vo/Videal in %, or the model's gain error over the simulated one. The
 models are eq. 14, eq. 24 with sigma_d = 2 (C_rest + Cp)/Ci as the reference
@@ -92,18 +92,18 @@ Phase-2 output, steps 1 and 12:
 =====  =====  ======  =====  =====  =====  ===  =======  ========  =====  =====  =====
 A0/dB  Cp/pF  sim(1)  eq14   eq24   eq24c  own  sim(12)  eq14      eq24   eq24c  own
 =====  =====  ======  =====  =====  =====  ===  =======  ========  =====  =====  =====
-20     0.5    68.2    0.957  0.957  1      1    21.2     0.0278    0.694  0.781  1
-20     2.21   77.3    1.04   1.04   1      1    32.5     0.232     0.897  0.76   1
-20     4      82.5    1.05   1.05   1      1    41.8     0.433     0.978  0.77   1
-30     0.5    40.4    0.922  0.922  1      1    2.08     0.000338  0.858  0.979  1
-30     2.21   51.8    1.1    1.1    1      1    3.47     0.0325    1.14   0.927  1
-30     4      59.9    1.13   1.13   1      1    5.22     0.169     1.25   0.864  1
-40     0.5    17.6    0.895  0.895  1      1    0.212    1.12e-07  0.875  1      1
-40     2.21   25.4    1.16   1.16   1      1    0.336    0.000123  1.22   1      1
-40     4      32      1.23   1.23   1      1    0.466    0.00314   1.38   0.998  1
-50     0.5    6.34    0.882  0.882  1      1    0.0213   4.18e-12  0.879  1      1
-50     2.21   9.71    1.2    1.2    1      1    0.0341   1.78e-08  1.22   0.995  0.995
-50     4      13      1.32   1.32   1      1    0.0469   1.37e-06  1.39   1      1
+20     0.5    68.6    0.95   0.95   1      1    21.8     0.0271    0.676  0.775  1
+20     2.21   77.6    1.04   1.04   1      1    33.1     0.228     0.882  0.757  1
+20     4      82.7    1.05   1.05   1      1    42.4     0.428     0.965  0.768  1
+30     0.5    40.9    0.91   0.91   1      1    2.13     0.000331  0.84   0.977  1
+30     2.21   52.2    1.09   1.09   1      1    3.54     0.0319    1.11   0.922  1
+30     4      60.2    1.12   1.12   1      1    5.33     0.165     1.22   0.858  1
+40     0.5    17.9    0.88   0.88   1      1    0.216    1.1e-07   0.857  1      1
+40     2.21   25.7    1.14   1.14   1      1    0.341    0.000121  1.2    1      1
+40     4      32.3    1.22   1.22   1      1    0.472    0.0031    1.37   0.998  1
+50     0.5    6.46    0.865  0.865  1      1    0.0219   4.06e-12  0.854  0.996  0.996
+50     2.21   9.85    1.18   1.18   1      1    0.0344   1.77e-08  1.21   1      1
+50     4      13.1    1.31   1.31   1      1    0.0475   1.35e-06  1.37   1      1
 =====  =====  ======  =====  =====  =====  ===  =======  ========  =====  =====  =====
 
 Held output, steps 1, 2 and 12:
@@ -111,21 +111,21 @@ Held output, steps 1, 2 and 12:
 =====  =====  ======  =====  =====  ===  ======  =====  =====  ===  =======  =====  =====  ===
 A0/dB  Cp/pF  sim(1)  eq24   eq24c  own  sim(2)  eq24   eq24c  own  sim(12)  eq24   eq24c  own
 =====  =====  ======  =====  =====  ===  ======  =====  =====  ===  =======  =====  =====  ===
-20     0.5    85.3    0.801  0.833  1    73.5    0.675  0.723  1    29.7     0.756  0.812  1
-20     2.21   89.5    0.92   0.886  1    80.6    0.861  0.804  1    40.3     0.883  0.783  1
-20     4      91.9    0.957  0.915  1    84.9    0.924  0.85   1    48.9     0.947  0.785  1
-30     0.5    56.5    0.693  0.747  1    32.9    0.522  0.595  1    5.1      0.941  0.988  1
-30     2.21   64.8    0.897  0.822  1    42.9    0.818  0.696  1    6.5      1.06   0.952  1
-30     4      70.7    0.967  0.864  1    50.7    0.943  0.76   1    8.27     1.14   0.899  1
-40     0.5    26.3    0.633  0.703  1    7.56    0.474  0.557  1    1.2      0.978  1      1
-40     2.21   33.2    0.906  0.787  1    11.6    0.838  0.65   1    1.32     1.06   1      1
-40     4      39.2    1.02   0.835  1    15.9    1.05   0.716  1    1.45     1.12   0.999  1
-50     0.5    9.68    0.608  0.685  1    1.21    0.531  0.606  1    0.337    0.992  1      1
-50     2.21   12.9    0.92   0.773  1    1.94    0.874  0.662  1    0.349    1.02   1      1
-50     4      16.1    1.08   0.824  1    2.84    1.16   0.714  1    0.362    1.05   1      1
+20     0.5    85.7    0.798  0.834  1    74      0.67   0.725  1    30.3     0.742  0.806  1
+20     2.21   89.7    0.918  0.887  1    81      0.857  0.805  1    40.9     0.87   0.779  1
+20     4      92.1    0.955  0.915  1    85.2    0.921  0.85   1    49.4     0.936  0.783  1
+30     0.5    57      0.686  0.748  1    33.5    0.513  0.596  1    5.14     0.932  0.987  1
+30     2.21   65.3    0.89   0.822  1    43.4    0.808  0.697  1    6.57     1.05   0.948  1
+30     4      71.1    0.963  0.864  1    51.2    0.933  0.76   1    8.39     1.12   0.894  1
+40     0.5    26.7    0.623  0.703  1    7.76    0.462  0.556  1    1.2      0.975  1      1
+40     2.21   33.6    0.895  0.787  1    11.9    0.82   0.649  1    1.33     1.05   1      1
+40     4      39.5    1.02   0.835  1    16.2    1.03   0.715  1    1.46     1.12   0.999  1
+50     0.5    9.85    0.598  0.686  1    1.25    0.517  0.603  1    0.337    0.991  1      1
+50     2.21   13.1    0.907  0.773  1    1.99    0.853  0.66   1    0.35     1.02   1      1
+50     4      16.3    1.07   0.823  1    2.91    1.13   0.712  1    0.363    1.05   1      1
 =====  =====  ======  =====  =====  ===  ======  =====  =====  ===  =======  =====  =====  ===
 
-Phase 2 with the amplifier of the tt tables (A0 641.6, gm 363.9 uS per
+Phase 2 with the amplifier of the tt tables (A0 736, gm 363.5 uS per
 side), no output load in Phi2. The time constant comes from the residue at
 the end of Phi2 for two phase lengths, 295 and 195 ns, against a settled
 run. The simulated step is that exponential carried back to the start of
@@ -135,14 +135,14 @@ replaces 1 + sigma_d by 1 + sigma_d/2.
 =====  ========  =========  =========  ===========  =========  ==========  ============
 Cp/pF  tau(sim)  tau(eq34)  tau(side)  tau(LODICA)  step(sim)  step(eq27)  step(LODICA)
 =====  ========  =========  =========  ===========  =========  ==========  ============
-0.5    42.4      27.1       14.2       43.7         21.9       20.0        19.2
-2.21   64.7      58.5       29.9       69.7         24.3       20.0        19.5
-4      85.1      91.2       46.3       96.7         27.4       20.0        19.6
+0.5    43.5      27.1       14.3       44.6         21.9       20.0        19.2
+2.21   66.1      58.6       30.0       70.8         24.3       20.0        19.5
+4      86.7      91.3       46.3       98.1         27.5       20.0        19.6
 =====  ========  =========  =========  ===========  =========  ==========  ============
 
 What we read from the comparison, equation by equation:
 
-* Eq. 8 and 9 (the first conversion) agree within 0.88 to 1.32 times, because
+* Eq. 8 and 9 (the first conversion) agree within 0.87 to 1.31 times, because
   sigma_d counts 2 (C_rest + Cp) where the side's own noise gain counts
   C_rest + Cp + Ccomp + CC in series with Cin, plus Ci. With the circuit's
   sigma the first step is exact.
@@ -150,31 +150,31 @@ What we read from the comparison, equation by equation:
   ideal level. At step 12 it reads between 0.43 and 4e-12 of the simulated
   error. It holds only for the Phi2 output of the first step.
 * Eq. 24 and 25 (with holding error) with the published sigma_d agree with
-  the settled Phi2 output within 0.69 to 1.39 times. With the circuit's sigma
+  the settled Phi2 output within 0.68 to 1.37 times. With the circuit's sigma
   they agree within 0.5 % from 40 dB up. At 20 and 30 dB they read 0.76 to
-  0.98 times, because CH of 500 fF is then only 1 to 3.3 times CC/A0 and
+  0.98 times, because CH of 500 fF is then only 1 to 3.2 times CC/A0 and
   eq. 22 does not hold. The proc reports that case.
 * The held output of eq. 24 (times A0/(1 + A0)) is wrong in the first
   steps, because it drops the charge left on B. With the circuit's sigma it
   reads 0.56 to 0.85 of the simulated error at step 2. With the published
-  sigma_d the two faults partly cancel (0.47 to 1.16). From 40 dB up it is
+  sigma_d the two faults partly cancel (0.46 to 1.13). From 40 dB up it is
   right within 0.1 % at step 12.
 * LODICA's recursion agrees with every phase-2 and held output of the
   table within 0.5 %.
 * Eq. 28: the feedback factor and the per-step gain carry k = CC/(CC + Cin)
   as Aeff does. The recursion with Cin on B matches the bench with the
-  502 fF input, so the form is right. Eq. 28 at CC = 8 Cin gives 8/9 of A0
+  548 fF input, so the form is right. Eq. 28 at CC = 8 Cin gives 8/9 of A0
   (test ossa-eq28-1).
 * Eq. 27 gives a step of 20.0 %, and the exponential tail of the simulation
-  carried back gives 21.9 to 27.4 %. LODICA's step (Ci in series with C_A)
+  carried back gives 21.9 to 27.5 %. LODICA's step (Ci in series with C_A)
   is 19.2 to 19.6 %. The tail leaves out the fast part of the response, so
   the carried-back figure is an upper bound. Eq. 26 was not simulated,
   because the bench has no C2.
-* Eq. 34 as printed gives 0.64 to 1.07 of the simulated time constant. The
+* Eq. 34 as printed gives 0.62 to 1.05 of the simulated time constant. The
   form with the side's feedback factor, 1 + sigma_d/2, gives a third to a
   half of it, because it leaves out Ccomp and CC in the A node's capacitance and C1 and
   Ci in the load. LODICA's tau = C_load/(beta k gm), with
-  C_load = CH + C1 + Ci in series with C_A, reads 1.03 to 1.14 times the
+  C_load = CH + C1 + Ci in series with C_A, reads 1.03 to 1.13 times the
   simulation. We keep the published form, the side's form and LODICA's form
   side by side (``bandwidth_eq34``, ``bandwidth_side``, ``corner_figures``).
 * Eq. 35 (CMFB charge injection) was not simulated. With C2 nested in Phi3
@@ -198,46 +198,72 @@ the clocks at the plan's figures, since those cells are not built yet.
 ===============================================  ===============  ===============  ===============
 Figure                                           tt               slow_cold        fast_hot
 ===============================================  ===============  ===============  ===============
-A0 (dB)                                          56.1             56.9             54.4
+A0 (dB)                                          57.3             61.0             54.6
 input gm per side (uS)                           364              311              425
-input capacitance (fF)                           502              474              541
-CC over input capacitance                        9.65             11.23            8.08
-feedback factor, nominal / 4 pF                  0.0294 / 0.0212  0.0321 / 0.0233  0.0265 / 0.0190
-tau (ns), nominal / 4 pF                         70 / 97          82 / 113         60 / 83
-recovery step (%)                                19.5             19.4             19.5
-settling residue (%), nominal / 4 pF             0.156 / 0.95     0.407 / 1.87     0.053 / 0.45
-recovery step times residue (%), nominal / 4 pF  0.030 / 0.187    0.079 / 0.365    0.010 / 0.089
-holding error, eq. 22 (%)                        0.156            0.143            0.190
-finite-gain term (%)                             0.008            0.006            0.014
+input capacitance (fF)                           548              622              552
+CC over input capacitance                        8.94             8.64             8.01
+feedback factor, nominal / 4 pF                  0.0289 / 0.0209  0.0306 / 0.0223  0.0264 / 0.0190
+tau (ns), nominal / 4 pF                         71 / 98          86 / 118         60 / 84
+recovery step (%)                                19.5             19.5             19.5
+settling residue (%), nominal / 4 pF             0.174 / 1.02     0.539 / 2.22     0.055 / 0.46
+recovery step times residue (%), nominal / 4 pF  0.034 / 0.200    0.105 / 0.436    0.011 / 0.090
+holding error, eq. 22 (%)                        0.136            0.089            0.185
+finite-gain term (%)                             0.006            0.003            0.013
 VA,cm term at the loop's 2 mV (%)                0.33             0.33             0.33
-VA,cm without the input loop (mV)                0.0              -11.3            11.7
-gain error total, nominal (%)                    0.53             0.56             0.55
-gain error total, 4 pF (%)                       0.69             0.85             0.63
-parasitic shift, 0.5 to 4 pF (%)                 0.19             0.37             0.10
-amplifier current (uA)                           47.5             29.5             70.4
-active current with VREF and planned cells (uA)  57.5             39.6             80.5
+VA,cm without the input loop (mV)                0.0              -11.0            11.7
+gain error total, nominal (%)                    0.51             0.53             0.54
+gain error total, 4 pF (%)                       0.68             0.86             0.63
+parasitic shift, 0.5 to 4 pF (%)                 0.20             0.43             0.10
+amplifier current (uA)                           44.7             25.9             69.3
+active current with VREF and planned cells (uA)  54.8             36.0             79.4
 ===============================================  ===============  ===============  ===============
 
 No row of the specification is missed by the recomputed budget: the gain
-error stays under 2 % (0.85 % at worst), the parasitic shift under 1 %
-(0.37 %) and the active current under 120 uA (80.5 uA). Against the plan's
+error stays under 2 % (0.86 % at worst), the parasitic shift under 1 %
+(0.43 %) and the active current under 120 uA (79.4 uA). Against the plan's
 own figures:
 
-* CC is 4.85 pF, not 2.5 to 3 pF, because the input capacitance of the
-  tables is 474 to 541 fF rather than 330 to 370 fF.
-* The feedback factor at nominal parasitic is 0.027 to 0.032 and 0.019 to
-  0.023 at 4 pF, against 0.031 and 0.022. The recovery step is 19.5 %, the
+* CC is 4.90 pF, not 2.5 to 3 pF, because the input capacitance of the
+  tables is 548 to 622 fF rather than 330 to 370 fF.
+* The feedback factor at nominal parasitic is 0.026 to 0.031 and 0.019 to
+  0.022 at 4 pF, against 0.031 and 0.022. The recovery step is 19.5 %, the
   top of the plan's 12 to 20 %, because CH sits at 500 fF.
-* The residue at 4 pF is 0.45 to 1.87 %, inside the plan's 4 %.
-* The amplifier draws 29.5 to 70.4 uA by the tables, against 26.9 to
-  71.5 uA in the amp_ac runs.
+* The residue at 4 pF is 0.46 to 2.22 %, inside the plan's 4 %.
 
-A0 from the tables against the amp_ac bench on the extracted netlist (run of
-2026-12-20): 56.1 against 56.6 dB at tt, 56.9 against 59.9 dB at slow_cold
-and 54.4 against 54.1 dB at fast_hot. At slow_cold the tables give 0.71 of
-the simulated A0, so the holding error that LODICA predicts there is 1.4
-times the amplifier's. The tables' drain levels at slow_cold are the likely
-cause. The predicted_error row will show it once the transfer bench exists.
+The operating point of the tables against the amplifier (amp_ac runs of
+2026-12-20, the schematic with ngspice directly and the extracted netlist
+in ``signoff run signoff/ossa.toml``):
+
+=================================================  ======  =========  ========
+Figure                                             tt      slow_cold  fast_hot
+=================================================  ======  =========  ========
+A0 by the tables (dB)                              57.3    61.0       54.6
+A0, amp_ac on the schematic (dB)                   56.6    59.9       54.1
+A0, amp_ac on the extracted netlist (dB)           56.6    59.9       54.1
+current by the tables (uA)                         44.7    25.9       69.3
+current, amp_ac on the extracted netlist (uA)      46.3    26.9       71.5
+phase-2 crossover by LODICA (MHz)                  1.69    1.44       1.92
+phase-2 crossover, amp_ac on the schematic (MHz)   1.50    1.20       1.76
+phase-2 crossover, amp_ac extracted (MHz)          1.23    0.99       1.45
+=================================================  ======  =========  ========
+
+The crossover rows use amp_ac's own loads (C_A of 4 pF, 0.2 pF on each
+output, C2 across C1), through ``lodica::size::convert_crossover``.
+
+* A0 by the tables reads 0.5 to 1.1 dB high (1.06 to 1.13 times), so the
+  holding error that LODICA predicts is that much low. The cascode current
+  is the difference of the sink and input currents, and it sets the fold
+  level and the cascode's gm. LODICA takes the sinks as mirrors of the MN5
+  diode at the fold level, which gives the fold at 0.181 and 0.141 V against
+  0.181 and 0.139 V in the schematic at tt and slow_cold. With the sinks at
+  their nominal 12 units, as a first version did, A0 read 3 dB low at
+  slow_cold.
+* The phase-2 crossover by LODICA is 1.09 to 1.20 times the schematic's
+  (test ossa-crossover-1 at tt) and 1.32 to 1.45 times the extracted
+  netlist's.
+  The residue of the recovery step grows by the same factor in the exponent,
+  so the extracted parasitics at B and at the outputs must reach the
+  prediction (design review S2).
 
 Prediction of the held output
 -----------------------------
@@ -251,26 +277,27 @@ for a schematic. ``--cp`` sets the input parasitic (nominal 2.214 pF).
 =========  ===================================
 Corner     predicted_error_pct, nominal Cp
 =========  ===================================
-tt         0.194
-slow_cold  0.229
-fast_hot   0.214
+tt         0.176
+slow_cold  0.196
+fast_hot   0.209
 =========  ===================================
 
 At tt the behavioural testbench, run with the same A0, gm, input
-capacitance and network, reads 0.176 % at step 12, so the prediction is
-1.10 times the simulation (test predict-7, and the last line of
+capacitance and network, reads 0.156 % at step 12, so the prediction is
+1.13 times the simulation (test predict-7, and the last line of
 ``benches/ossa_study.tcl``).
 
 Open points
 -----------
 
 * The settled input capacitance that amp_ac measures at 10 kHz is 1.08 pF at
-  tt on the schematic, 2.2 times the form that the CC rule uses (test
-  ossa-cin-bench-2, a listed miss). With it, k falls from 0.91 to 0.82 and
-  the noise gain rises by 9 %, so tau grows from 70 to 84 ns at tt. The
-  recovery term then triples (0.030 to 0.095 %) and the predicted total
-  rises from 0.194 to 0.260 %, 1.34 times. The transfer bench will show
-  which input capacitance the prediction must use.
+  tt on the schematic, twice the form that the CC rule uses (test
+  ossa-cin-bench-2, a listed miss), and at 10 MHz it is 389 fF, 0.71 of the
+  form (ossa-cin-bench-1, a listed miss). With the settled figure, k falls
+  from 0.90 to 0.82 and the noise gain rises by 8 %, so tau grows from 71 to
+  84 ns at tt. The recovery term then nearly triples (0.034 to 0.094 %) and
+  the predicted total rises from 0.176 to 0.237 %, 1.35 times. The transfer
+  bench will show which input capacitance the prediction must use.
 * The 0.2 pF output load is left out of Phi2, since it must follow the
   Phi3 strobe (design review S1). With it on the output in Phi2 the time
-  constant at 4 pF and slow_cold would grow from 113 to 141 ns.
+  constant at 4 pF and slow_cold would grow from 118 to 147 ns.

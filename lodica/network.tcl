@@ -120,22 +120,48 @@ proc lodica::size::Device {device corner entry current vds} {
 }
 
 # Amplifier at a corner from the tables: input gm, input capacitance, A0 and
-# current. Drain levels: fold at I R2 (the VCN replica sits on R2 at the
-# cascode's density), outputs at VOCM, tail one VSG above VCMI, and the design's
-# PMOS cascode drop.
+# current. The cascode current is the small difference of the sink and input
+# currents, so the sinks are taken at the fold level as mirrors of the MN5
+# diode, and the fold level is I R2 plus the VCN replica's VGS minus the
+# cascode's, found together. Outputs sit at VOCM, the tail one VSG above
+# VCMI, and the PMOS cascode has the design's drop.
 proc lodica::size::operating {corner design sizes} {
     variable vcmi
     variable vocm
     set c [lodica::kit::corner $corner]
     set bias [bias_point $corner $sizes]
     set unit [dict get $bias unit_current]
-    set fold [expr {$unit * [dict get $bias r2_ohm]}]
     set tail_units [get $design amp tail_units]
-    set sink_units [get $design amp sink_units]
     set input [expr {$tail_units * $unit / 2.0}]
-    set cascode [expr {$sink_units * $unit - $input}]
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
+
+    # FOLD LEVEL AND CASCODE CURRENT
+    foreach name {MN1 MN3 MN5 MN7} {
+        if {![dict exists $sizes $name]} {
+            error "lodica: the size dictionary has no $name"
+        }
+        set $name [dict get $sizes $name]
+    }
+    set v5 [diode_vgs $nmos $corner [expr {$unit / ([dict get $MN5 w] * [dict get $MN5 m])}] [dict get $MN5 l]]
+    set v7 [diode_vgs $nmos $corner [expr {$unit / ([dict get $MN7 w] * [dict get $MN7 m])}] [dict get $MN7 l]]
+    set sink_width [expr {[dict get $MN1 w] * [dict get $MN1 m]}]
+    set cascode_width [expr {[dict get $MN3 w] * [dict get $MN3 m]}]
+    set fold [expr {$unit * [dict get $bias r2_ohm]}]
+    for {set i 0} {$i < 30} {incr i} {
+        set drain [expr {min(0.9, max(0.05, $fold))}]
+        set sink_current [expr {[dict get [at_vgs $nmos $corner $v5 [dict get $MN1 l] $drain] id_w] * $sink_width}]
+        set cascode [expr {$sink_current - $input}]
+        if {$cascode <= 0} {
+            error "lodica: at $corner the sinks carry [format %.3g $sink_current] A, no more than the input's [format %.3g $input] A"
+        }
+        set vgs_cascode [vgs_at $nmos $corner [expr {$cascode / $cascode_width}] [dict get $MN3 l] \
+            [expr {min(0.9, max(0.05, $vocm - $fold))}]]
+        set next [expr {$unit * [dict get $bias r2_ohm] + $v7 - $vgs_cascode}]
+        if {abs($next - $fold) < 1e-5} break
+        set fold [expr {($fold + $next) / 2.0}]
+    }
+    set sink_units [expr {$sink_current / $unit}]
 
     set in [Device $pmos $corner [dict get $sizes MP1] $input 0.35]
     set in [Device $pmos $corner [dict get $sizes MP1] $input \
@@ -463,4 +489,23 @@ proc lodica::size::budget_lines {design amp_sizes net_sizes} {
     }
     lappend lines $rule
     return $lines
+}
+
+# Crossover of the phase-2 loop for a given A node capacitance CA (to ground,
+# without CC) and output load LOAD besides CH, C1 and Ci in series with the A
+# node, as amp_ac sets it up. C2 counts when WITH_C2 is true (amp_ac holds
+# PH4 high).
+proc lodica::size::convert_crossover {figures ca load {with_c2 1}} {
+    set ci [dict get $figures ci]
+    set cc [dict get $figures cc]
+    set cin [dict get $figures cin]
+    set ca [lodica::ossa::Capacitance "A node capacitance" $ca]
+    set load [lodica::ossa::Number "output load" $load]
+    set series [expr {$cc * $cin / ($cc + $cin)}]
+    set k [expr {$cc / ($cc + $cin)}]
+    set noise_gain [expr {($ci + $ca + $series) / $ci}]
+    set c_a [expr {$ca + $series}]
+    set total [expr {[dict get $figures ch] + [dict get $figures c1] + $load
+        + $ci * $c_a / ($ci + $c_a) + ($with_c2 ? [dict get $figures c2] : 0.0)}]
+    return [expr {$k / $noise_gain * [dict get $figures gm] / (2 * 3.14159265358979 * $total)}]
 }

@@ -61,6 +61,39 @@ proc lodica::size::at_density {device corner id_w l vds} {
     return [dict set at gm_id $middle]
 }
 
+# Table point at a gate voltage, by bisection on gm/ID
+proc lodica::size::at_vgs {device corner vgs l vds} {
+    set low 3.0
+    for {set high 40.0} {$high > 20.0} {set high [expr {$high - 1.0}]} {
+        if {![catch {lodica::gmid::lookup $device $corner $high $l $vds} at_high]} break
+    }
+    set at_low [lodica::gmid::lookup $device $corner $low $l $vds]
+    if {$vgs > [dict get $at_low vgs] || $vgs < [dict get $at_high vgs]} {
+        error "lodica: VGS $vgs V at L $l um lies outside gm/ID $low to $high"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        set at [lodica::gmid::lookup $device $corner $middle $l $vds]
+        if {[dict get $at vgs] > $vgs} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [dict set at gm_id $middle]
+}
+
+# Diode-connected device carrying a current density: VDS equals VGS
+proc lodica::size::diode_vgs {device corner id_w l} {
+    set vgs 0.4
+    for {set i 0} {$i < 20} {incr i} {
+        set next [vgs_at $device $corner $id_w $l [expr {min(0.9, max(0.05, $vgs))}]]
+        if {abs($next - $vgs) < 1e-5} break
+        set vgs $next
+    }
+    return $next
+}
+
 proc lodica::size::vgs_at {device corner id_w l vds} {
     return [dict get [at_density $device $corner $id_w $l $vds] vgs]
 }

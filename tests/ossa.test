@@ -257,6 +257,15 @@ test predict-7 {the prediction at tt against the behavioural bench, within 1.5 t
     expr {$ratio >= 1 / 1.5 && $ratio <= 1.5 ? 1 : "ratio $ratio"}
 } -result 1
 
+test predict-9 {VA,cm enters with its sign, in both orders} -body {
+    set plain [lodica::size::predict $design $amp_path $net_path tt]
+    set point [dict get $plain point]
+    set up [lodica::size::predict $design $amp_path $net_path tt -va_cm 1e-3 -point $point]
+    set down [lodica::size::predict $design $amp_path $net_path tt -va_cm -1e-3 -point $point]
+    list [near [expr {[dict get $up total] - [dict get $plain total]}] [expr {1e-3 / 0.6}] 1e-12] \
+        [near [expr {[dict get $down total] - [dict get $plain total]}] [expr {-1e-3 / 0.6}] 1e-12]
+} -result {1 1}
+
 # A predicted term changes sense: a coupling of 1 % of Ci adds about 1 %
 test predict-8 {the coupling term against a hand calculation, 1.5 fF on Ci} -body {
     set plain [lodica::size::predict $design $amp_path $net_path tt]
@@ -265,8 +274,12 @@ test predict-8 {the coupling term against a hand calculation, 1.5 fF on Ci} -bod
 } -result 1
 
 # INPUT CAPACITANCE AGAINST AMP_AC (design review R11)
+set amp_ac_runs [dict create]
 proc amp_ac_schematic {corner} {
-    global root
+    global root amp_ac_runs
+    if {[dict exists $amp_ac_runs $corner]} {
+        return [dict get $amp_ac_runs $corner]
+    }
     set dir [lodica::kit::run_folder [lodica::build tests amp_ac_$corner]]
     set c [lodica::kit::corner $corner]
     set fh [open [file join $root benches amp_ac.sp]]
@@ -286,6 +299,7 @@ proc amp_ac_schematic {corner} {
             error "amp_ac printed no $key (see $dir)"
         }
     }
+    dict set amp_ac_runs $corner $figures
     return $figures
 }
 
@@ -302,6 +316,22 @@ test ossa-cin-bench-2 {LODICA's input capacitance within 1.35 times of amp_ac at
     set ratio [expr {$estimate / [dict get $bench cin_ff]}]
     expr {$ratio >= 1 / 1.35 && $ratio <= 1.35 ? 1 : "ratio $ratio"}
 } -result 1
+
+# Second simulation of the phase-2 loop: amp_ac's conversion loop with its
+# own loads (C_A 4 pF, 0.2 pF on each output, C2 across C1)
+test ossa-crossover-1 {LODICA's phase-2 crossover within 1.3 times of amp_ac at tt} -body {
+    set bench [amp_ac_schematic tt]
+    if {![dict exists $bench ugf_convert_mhz]} {
+        error "amp_ac printed no ugf_convert_mhz"
+    }
+    set figures [lodica::size::predict $design $amp_path $net_path tt]
+    set ratio [expr {[lodica::size::convert_crossover $figures 4e-12 0.2e-12] / 1e6 / [dict get $bench ugf_convert_mhz]}]
+    expr {$ratio >= 1 / 1.3 && $ratio <= 1.3 ? 1 : "ratio $ratio"}
+} -result 1
+
+test ossa-crossover-2 {a zero A node capacitance fails} -body {
+    lodica::size::convert_crossover [lodica::size::predict $design $amp_path $net_path tt] 0 0.2e-12
+} -returnCodes error -match glob -result {*A node capacitance must be a positive capacitance*}
 
 # BENCH PARAMETERS AGAINST THE SIZE DICTIONARY
 test ossa-bench-params-1 {amp_ac's CC, CH and Ci are the network's at tt} -body {
@@ -322,3 +352,43 @@ test ossa-bench-params-1 {amp_ac's CC, CH and Ci are the network's at tt} -body 
     }
     expr {$problems eq "" ? 1 : $problems}
 } -result 1
+
+# UNIT, OPERATING POINT AND BUDGET
+# Second simulation: an AC run of one unit at slow_cold (wcs, -40 C)
+test unit-2 {unit value at slow_cold against ngspice} -body {
+    set dir [lodica::kit::run_folder [lodica::build tests unit_cap]]
+    set fh [open [file join $dir cap.sp] w]
+    puts $fh "one cap_cmim unit\n[lodica::kit::libraries slow_cold]"
+    puts $fh "Va a 0 dc 0 ac 1\nXC1 a 0 cap_cmim w=5.72u l=5.72u m=1"
+    puts $fh ".control\nac lin 1 1e6 1e6\nlet c = abs(imag(i(va)))/(2*pi*1e6)\necho \"unit \$&c\"\n.endc\n.end"
+    close $fh
+    set out [lodica::kit::ngspice $dir cap.sp]
+    if {![regexp -line {^unit (\S+)$} $out -> simulated]} {
+        error "no unit line in the run"
+    }
+    near [expr {[lodica::size::unit_value slow_cold 5.72 5.72] / $simulated}] 1.0 0.005
+} -result 1
+
+test operating-1 {a size dictionary without the bias core fails} -body {
+    lodica::size::operating tt $design [dict remove [lodica::size::read $amp_path] MN6]
+} -returnCodes error -match glob -result {*has no MN6*}
+
+# by hand at slow_cold: unit 54.888 fF, Ccomp 18 units = 988.0 fF, K step
+# 0.6 * 905 / 899.87 = 0.60342 V, charge 543 - 596.2 = -53.2 fC over
+# 905 + 2214 + 988 + 164.7 + (98 units = 5379 in series with Cin 622) = 4829 fF
+test budget-1 {VA,cm without the input loop at slow_cold against a hand calculation} -body {
+    set figures [lodica::size::predict $design $amp_path $net_path slow_cold]
+    list [near [expr {[dict get $figures cin] * 1e15}] 622 1] [near [expr {[dict get $figures va_open] * 1e3}] -11.0 0.1]
+} -result {1 1}
+
+test budget-2 {the budget table has a column for each corner and no empty cell} -body {
+    set lines [lodica::size::budget_lines $design [lodica::size::read $amp_path] [lodica::size::read $net_path]]
+    set header [regexp -all -inline {\S+} [lindex $lines 1]]
+    set short 0
+    foreach line [lrange $lines 3 end-1] {
+        if {[llength [regexp -all -inline {\s{2,}\S} $line]] != 3} {
+            incr short
+        }
+    }
+    list $header $short [expr {[llength $lines] - 4}]
+} -result {{Figure tt slow_cold fast_hot} 0 18}
