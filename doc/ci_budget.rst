@@ -2,13 +2,12 @@ CI budget
 =========
 
 CI must end within 60 minutes on a 2-core machine. The figures below are from
-one ``.ci/run`` on a clean clone of main on this machine (8 cores), run of
-2026-12-20. In that run one layout test failed (a GDS reader case that has
-since been fixed), which does not change the times. The stage times come
-from the stamps that ``make check`` prints, the check times from signoff's
-own report, and the bench times from the run folders under
-``build/signoff/ossa/spec``. The last green run on a clean clone took 140 s
-in all, with drc at 13 s and spec at 124 s.
+one ``.ci/run`` on a clean clone of main at commit 85f9c05, run of
+2026-12-20 on this machine (8 cores) with the run held to two cores by
+``taskset -c 0,1``. The stage times come from the stamps that ``make check``
+prints, the check times from signoff's own report, and the bench times from
+the run folders under ``build/signoff/ossa/spec``. The run was green
+(SIGNOFF OPEN, 167 tests passed).
 
 Stages
 ------
@@ -16,12 +15,15 @@ Stages
 ==================================================  ==========
 Stage                                               wall time
 ==================================================  ==========
-``make all``: gm/ID sweeps, sizing, schematic,      11 s
-netlist, Magic layout
-``signoff run signoff/ossa.toml``                   138 s
-tcltest suites (``tests/all.tcl``)                  about 5 s
-whole ``.ci/run``                                   154 s
+``make all``: gm/ID sweeps, sizing of the           14 s
+amplifier and the network, schematic, netlist,
+Magic layout
+``signoff run signoff/ossa.toml``                   188 s
+tcltest suites (``tests/all.tcl``)                  29 s
 ==================================================  ==========
+
+The tests take longer than before because ``tests/ossa.test`` runs amp_ac
+once on the schematic at tt (about 7 s) and the bias core at each corner.
 
 Sign-off checks
 ---------------
@@ -29,10 +31,10 @@ Sign-off checks
 ==========  ==========  ==============================================
 Check       wall time   what runs
 ==========  ==========  ==============================================
-drc         18 s        KLayout deck on ``ossa_amp``
+drc         22 s        KLayout deck on ``ossa_amp``
 lvs         2 s         Magic extraction and Netgen
-pex         5 s         rc extraction, 859 wiring resistors
-spec        136 s       six bench runs, three at a time
+pex         11 s        rc extraction
+spec        186 s       six bench runs, two at a time
 ==========  ==========  ==============================================
 
 Bench runs on the extracted netlist, one ngspice thread each:
@@ -40,13 +42,12 @@ Bench runs on the extracted netlist, one ngspice thread each:
 ============  =====  =========  ========
 Bench         tt     slow_cold  fast_hot
 ============  =====  =========  ========
-amp_ac        92 s   131 s      70 s
-amp_startup   16 s   20 s       18 s
+amp_ac        86 s   117 s      90 s
+amp_startup   11 s   13 s       13 s
 ============  =====  =========  ========
 
 The gm/ID sweeps take 6 s with three runs at a time, and 11 s one run at a
-time. On two cores the spec check would run its six benches two at a time,
-which sums to about 220 s of bench time against the 60 minutes. Most of the
+time. The behavioural OSSA bench takes about 0.2 s a run. Most of the
 amp_ac time is its operating point: it holds six copies of the extracted
 cell, and the nodesets of the testbench are what keep Newton's iteration from
 falling back to the slow transient operating point.

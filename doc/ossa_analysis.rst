@@ -301,3 +301,8 @@ Open points
 * The 0.2 pF output load is left out of Phi2, since it must follow the
   Phi3 strobe (design review S1). With it on the output in Phi2 the time
   constant at 4 pF and slow_cold would grow from 118 to 147 ns.
+* The review of the network (``doc/design_review.rst``, rows N1 to N7) asks
+  that Phi3 end about 180 ns before Phi1, because the hold loop (tau 35 ns at
+  slow_cold) must settle the charge that C2's switches inject, and it puts
+  the recovery residue at slow_cold and 4 pF at 0.63 % against LODICA's
+  0.44 %. Both wait for the clock generator and the transfer bench.
