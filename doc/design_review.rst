@@ -244,11 +244,11 @@ reported, with our fix and what covers them.
        precharged to VBREF during power-down.
      - Not covered yet: wake_time row (``lodica:cell:ossa_clkgen``).
    * - N6
-     - 262 units (with CC at 97 units, as reviewed), about 360 with
-       dummies and spacers, take 19000 to 37000 um2 depending on the
+     - 262 units (CC at 97 units, the count the reviewer had), about 360
+       with dummies and spacers, take 19000 to 37000 um2 depending on the
        top-plate routing, against 40000 um2 for the whole block (stretch
-       row). CC is 194 of the units. CC of 60
-       units raised the error by only 0.03 % in the reviewer's model.
+       row). CC is 194 of the units. CC of 60 units raised the error by
+       only 0.03 % in the reviewer's model.
      - minor
      - CC keeps the plan's rule (at least 8 Cin by the tables' form). The
        area trade is taken up with the capacitor array.

@@ -81,15 +81,13 @@ proc lodica::size::bias_point {corner sizes} {
     }
     set dir [lodica::kit::run_folder [lodica::build lodica point_$corner]]
     set c [lodica::kit::corner $corner]
+    set ratio [dict get $MN6 ng]
+    if {abs([dict get $MN6 w] - $ratio * [dict get $MN5 w]) > 1e-9} {
+        error "lodica: MN6 is not [dict get $MN6 ng] fingers of MN5"
+    }
     set deck [join [list "bias core and R2" [lodica::kit::libraries $corner] \
-        "Vdd vdd 0 [dict get $c vdd]" \
-        "Vm vdd top 0" \
-        "XMP7 vbp vbp top vdd sg13_lv_pmos w=[dict get $MP7 w]u l=[dict get $MP7 l]u ng=1 m=1" \
-        "XMP8 nb1 vbp vdd vdd sg13_lv_pmos w=[dict get $MP7 w]u l=[dict get $MP7 l]u ng=1 m=1" \
-        "XMN5 nb1 nb1 0 0 sg13_lv_nmos w=[dict get $MN5 w]u l=[dict get $MN5 l]u ng=1 m=1" \
-        "XMN6 vbp nb1 rs 0 sg13_lv_nmos w=[dict get $MN6 w]u l=[dict get $MN6 l]u ng=[dict get $MN6 ng] m=1" \
-        "XR1 rs 0 0 rppd w=[dict get $R1 w]u l=[dict get $R1 l]u m=1 b=0" \
-        "Istart vbp nb1 1n" \
+        {*}[bias_core [dict get $c vdd] [dict get $MP7 w] [dict get $MP7 l] \
+            [dict get $MN5 w] [dict get $MN5 l] $ratio [dict get $R1 w] [dict get $R1 l]u] \
         "Ir2 0 rc 1u" \
         "XR2 rc 0 0 rppd w=[dict get $R2 w]u l=[dict get $R2 l]u m=1 b=0" \
         ".control" "op" \
@@ -148,6 +146,7 @@ proc lodica::size::operating {corner design sizes} {
     set sink_width [expr {[dict get $MN1 w] * [dict get $MN1 m]}]
     set cascode_width [expr {[dict get $MN3 w] * [dict get $MN3 m]}]
     set fold [expr {$unit * [dict get $bias r2_ohm]}]
+    set settled 0
     for {set i 0} {$i < 30} {incr i} {
         set drain [expr {min(0.9, max(0.05, $fold))}]
         set sink_current [expr {[dict get [at_vgs $nmos $corner $v5 [dict get $MN1 l] $drain] id_w] * $sink_width}]
@@ -158,8 +157,14 @@ proc lodica::size::operating {corner design sizes} {
         set vgs_cascode [vgs_at $nmos $corner [expr {$cascode / $cascode_width}] [dict get $MN3 l] \
             [expr {min(0.9, max(0.05, $vocm - $fold))}]]
         set next [expr {$unit * [dict get $bias r2_ohm] + $v7 - $vgs_cascode}]
-        if {abs($next - $fold) < 1e-5} break
+        if {abs($next - $fold) < 1e-5} {
+            set settled 1
+            break
+        }
         set fold [expr {($fold + $next) / 2.0}]
+    }
+    if {!$settled} {
+        error "lodica: the fold level at $corner did not settle in 30 steps"
     }
     set sink_units [expr {$sink_current / $unit}]
 

@@ -34,8 +34,9 @@ proc lodica::size::positive {name value} {
     return $value
 }
 
-# Table point that carries a current density, by bisection on gm/ID
-proc lodica::size::at_density {device corner id_w l vds} {
+# Table point where FIELD (id_w or vgs, both falling with gm/ID) has VALUE,
+# by bisection on gm/ID
+proc lodica::size::Bisect {device corner field value l vds} {
     set low 3.0
     set at_low [lodica::gmid::lookup $device $corner $low $l $vds]
 
@@ -46,13 +47,13 @@ proc lodica::size::at_density {device corner id_w l vds} {
     if {$high <= 20.0} {
         error "lodica: the $device table at $corner reaches no gm/ID of 20 at L $l um"
     }
-    if {$id_w > [dict get $at_low id_w] || $id_w < [dict get $at_high id_w]} {
-        error "lodica: current density $id_w A/um at L $l um lies outside gm/ID $low to $high"
+    if {$value > [dict get $at_low $field] || $value < [dict get $at_high $field]} {
+        error "lodica: $field $value at L $l um lies outside gm/ID $low to $high"
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
         set at [lodica::gmid::lookup $device $corner $middle $l $vds]
-        if {[dict get $at id_w] > $id_w} {
+        if {[dict get $at $field] > $value} {
             set low $middle
         } else {
             set high $middle
@@ -61,26 +62,12 @@ proc lodica::size::at_density {device corner id_w l vds} {
     return [dict set at gm_id $middle]
 }
 
-# Table point at a gate voltage, by bisection on gm/ID
+proc lodica::size::at_density {device corner id_w l vds} {
+    return [Bisect $device $corner id_w $id_w $l $vds]
+}
+
 proc lodica::size::at_vgs {device corner vgs l vds} {
-    set low 3.0
-    for {set high 40.0} {$high > 20.0} {set high [expr {$high - 1.0}]} {
-        if {![catch {lodica::gmid::lookup $device $corner $high $l $vds} at_high]} break
-    }
-    set at_low [lodica::gmid::lookup $device $corner $low $l $vds]
-    if {$vgs > [dict get $at_low vgs] || $vgs < [dict get $at_high vgs]} {
-        error "lodica: VGS $vgs V at L $l um lies outside gm/ID $low to $high"
-    }
-    for {set i 0} {$i < 40} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        set at [lodica::gmid::lookup $device $corner $middle $l $vds]
-        if {[dict get $at vgs] > $vgs} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [dict set at gm_id $middle]
+    return [Bisect $device $corner vgs $vgs $l $vds]
 }
 
 # Diode-connected device carrying a current density: VDS equals VGS
@@ -88,10 +75,12 @@ proc lodica::size::diode_vgs {device corner id_w l} {
     set vgs 0.4
     for {set i 0} {$i < 20} {incr i} {
         set next [vgs_at $device $corner $id_w $l [expr {min(0.9, max(0.05, $vgs))}]]
-        if {abs($next - $vgs) < 1e-5} break
+        if {abs($next - $vgs) < 1e-5} {
+            return $next
+        }
         set vgs $next
     }
-    return $next
+    error "lodica: the diode's VGS at $corner did not settle in 20 steps"
 }
 
 proc lodica::size::vgs_at {device corner id_w l vds} {
@@ -117,8 +106,20 @@ proc lodica::size::rppd_ohms {length width} {
     return [expr {$rppd_contact / $w + $rppd_sheet * $length * 1e-6 / ($w + 6e-9)}]
 }
 
+# Element lines of the constant-gm core with the supply meter Vm; R1's
+# length is SPICE text. Istart (1 nA, 0.06 % of the unit) stands in for the
+# start-up circuit.
+proc lodica::size::bias_core {vdd pw pl nw nl ratio rw r1_length} {
+    return [list "Vdd vdd 0 $vdd" "Vm vdd top 0" \
+        "XMP7 vbp vbp top vdd sg13_lv_pmos w=${pw}u l=${pl}u ng=1 m=1" \
+        "XMP8 nb1 vbp vdd vdd sg13_lv_pmos w=${pw}u l=${pl}u ng=1 m=1" \
+        "XMN5 nb1 nb1 0 0 sg13_lv_nmos w=${nw}u l=${nl}u ng=1 m=1" \
+        "XMN6 vbp nb1 rs 0 sg13_lv_nmos w=[expr {$ratio * $nw}]u l=${nl}u ng=$ratio m=1" \
+        "XR1 rs 0 0 rppd w=${rw}u l=$r1_length m=1 b=0" \
+        "Istart vbp nb1 1n"]
+}
+
 # R1 length that gives the unit current, from an ngspice run of the bias core.
-# Istart (1 nA, 0.06 % of the unit) stands in for the start-up circuit.
 # The table estimate misses the core's drain levels and the rppd model's own
 # sheet value by about 30 %, so the core is simulated over a range of lengths.
 proc lodica::size::bias_length {corner unit ratio finger length pfinger plength width} {
@@ -130,14 +131,7 @@ proc lodica::size::bias_length {corner unit ratio finger length pfinger plength 
     set c [lodica::kit::corner $corner]
     set deck [join [list "bias core" [lodica::kit::libraries $corner] \
         ".param len=100" \
-        "Vdd vdd 0 [dict get $c vdd]" \
-        "Vm vdd top 0" \
-        "XMP7 vbp vbp top vdd sg13_lv_pmos w=${pfinger}u l=${plength}u ng=1 m=1" \
-        "XMP8 nb1 vbp vdd vdd sg13_lv_pmos w=${pfinger}u l=${plength}u ng=1 m=1" \
-        "XMN5 nb1 nb1 0 0 sg13_lv_nmos w=${finger}u l=${length}u ng=1 m=1" \
-        "XMN6 vbp nb1 rs 0 sg13_lv_nmos w=[expr {$ratio * $finger}]u l=${length}u ng=$ratio m=1" \
-        "XR1 rs 0 0 rppd w=${width}u l={len*1e-6} m=1 b=0" \
-        "Istart vbp nb1 1n" \
+        {*}[bias_core [dict get $c vdd] $pfinger $plength $finger $length $ratio $width {{len*1e-6}}] \
         ".control" \
         "foreach len $lengths" \
         "  alterparam len = \$len" \

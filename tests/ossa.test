@@ -369,6 +369,10 @@ test unit-2 {unit value at slow_cold against ngspice} -body {
     near [expr {[lodica::size::unit_value slow_cold 5.72 5.72] / $simulated}] 1.0 0.005
 } -result 1
 
+test operating-2 {a gate voltage beyond the table fails} -body {
+    lodica::size::at_vgs sg13_lv_nmos tt 2.0 1 0.3
+} -returnCodes error -match glob -result {*vgs 2.0 at L 1 um lies outside*}
+
 test operating-1 {a size dictionary without the bias core fails} -body {
     lodica::size::operating tt $design [dict remove [lodica::size::read $amp_path] MN6]
 } -returnCodes error -match glob -result {*has no MN6*}
