@@ -77,3 +77,11 @@ proc lodica::kit::ngspice {dir deck} {
     }
     return $out
 }
+
+# Deck text written into a run folder and run there
+proc lodica::kit::run_deck {dir deck text} {
+    set fh [open [file join $dir $deck] w]
+    puts -nonewline $fh $text
+    close $fh
+    return [ngspice $dir $deck]
+}

@@ -93,11 +93,8 @@ proc lodica::size::bias_point {corner sizes} {
         ".control" "op" \
         "let current = i(vm)" "let r2 = v(rc) / 1u" \
         "echo \"point \$&current \$&r2\"" \
-        ".endc" ".end"] \n]
-    set fh [open [file join $dir point.sp] w]
-    puts $fh $deck
-    close $fh
-    set out [lodica::kit::ngspice $dir point.sp]
+        ".endc" ".end" ""] \n]
+    set out [lodica::kit::run_deck $dir point.sp $deck]
     if {![regexp -line {^point (\S+) (\S+)$} $out -> current r2]
             || ![string is double -strict $current] || ![string is double -strict $r2]
             || $current <= 0 || $r2 <= 0} {

@@ -120,10 +120,7 @@ proc lodica::ossa::simulate {params {dir ""}} {
     }
 
     lodica::kit::run_folder $dir
-    set fh [open [file join $dir ossa_behav.sp] w]
-    puts -nonewline $fh $deck
-    close $fh
-    set out [lodica::kit::ngspice $dir ossa_behav.sp]
+    set out [lodica::kit::run_deck $dir ossa_behav.sp $deck]
     set fh [open [file join $dir ossa_behav.out] w]
     puts $fh $out
     close $fh

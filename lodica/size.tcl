@@ -140,11 +140,8 @@ proc lodica::size::bias_length {corner unit ratio finger length pfinger plength 
         "  let current = i(vm)" \
         "  echo \"bias \$len \$&current\"" \
         "end" \
-        ".endc" ".end"] \n]
-    set fh [open [file join $dir bias.sp] w]
-    puts $fh $deck
-    close $fh
-    set out [lodica::kit::ngspice $dir bias.sp]
+        ".endc" ".end" ""] \n]
+    set out [lodica::kit::run_deck $dir bias.sp $deck]
 
     set points {}
     foreach {-> l current} [regexp -all -inline -line {^bias (\S+) (\S+)$} $out] {
