@@ -8,7 +8,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 LIB = $(wildcard lodica/*.tcl)
 
-all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice build/lodica/ossa.sizes
+all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice build/lodica/ossa.sizes \
+	build/layout/ossa_clkgen.gds build/xschem/ossa_clkgen.spice
 
 # GM/ID TABLES
 build/gmid/done: $(LIB)
@@ -30,10 +31,31 @@ build/xschem/ossa_amp.spice: build/xschem/ossa_amp.sch
 	$(XSCHEM) -o build/xschem -N ossa_amp.spice build/xschem/ossa_amp.sch
 	grep -q '^\.subckt ossa_amp' $@
 
+# CLOCK GENERATOR
+build/lodica/ossa_clkgen.sizes: build/lodica/ossa_amp.sizes designs/ossa.tcl $(LIB)
+	$(LODICA) clkgen size
+
+build/xschem/ossa_clkgen.sch: build/lodica/ossa_clkgen.sizes xschem/ossa_clkgen.sch
+	$(LODICA) clkgen schematic
+
+build/xschem/ossa_clkgen.spice: build/xschem/ossa_clkgen.sch
+	$(XSCHEM) -o build/xschem -N ossa_clkgen.spice build/xschem/ossa_clkgen.sch
+	grep -q '^\.subckt ossa_clkgen' $@
+
+# The committed schematic is drawn from the gate list; redraw it after a
+# change of the gates, then size it with make
+draw-clkgen: build/lodica/ossa_clkgen.sizes
+	$(LODICA) clkgen draw
+
 # LAYOUT
 build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spice layout/amp.tcl layout/cells.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/amp.tcl </dev/null
+	test -s $@
+
+build/layout/ossa_clkgen.gds: build/lodica/ossa_clkgen.sizes build/xschem/ossa_clkgen.spice layout/clkgen.tcl layout/cells.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/clkgen.tcl </dev/null
 	test -s $@
 
 # CHECKS
@@ -56,4 +78,4 @@ check:
 	@echo "stage end $$(date +%s)"
 	test ! -e build/signoff.failed
 
-.PHONY: all test signoff check
+.PHONY: all test signoff check draw-clkgen

@@ -45,3 +45,51 @@ dict set design network ch_units {10 20}
 dict set design cmfb c1 2
 dict set design cmfb c2 1
 dict set design cmfb switch {nmos 0.5 pmos 1 l 0.13}
+
+# CLOCK GENERATOR
+# Hold-loop time constants 1/(2 pi f) at the hold-loop crossover of amp_ac on
+# the extracted netlist (doc/amplifier.rst, corner table); LODICA's own
+# model of that loop gives 1.4 to 1.56 times less (design review C2).
+dict set design clkgen hold_tau {tt 39e-9 slow_cold 46e-9 fast_hot 33e-9}
+dict set design clkgen fclk 1e6
+dict set design clkgen window 5        ;# Phi3 ends this many tau before Phi1 (network review N1)
+dict set design clkgen phi3_width 4    ;# Phi3 lasts this many tau, for the CMFB charge sharing
+dict set design clkgen margin 3e-9     ;# non-overlap and nesting rows
+dict set design clkgen line_trial {200 400}
+dict set design clkgen edge 1e-9       ;# 10-90 % output edge at slow_cold
+dict set design clkgen taper 4
+dict set design clkgen least {n 0.3 p 0.5}
+dict set design clkgen wiring 20e-15
+dict set design clkgen header {ratio 3 l 0.5 finger 4}
+dict set design clkgen decap {droop 0.1 l 2 finger 8}   ;# VDDC held within 10 % while the outputs charge
+
+# Planned switch gates of each output (um at L 0.13) until the switch network
+# is sized, and the amplifier's own switches on that phase
+dict set design clkgen loads {
+    PH1    {switches {n 8} amp {}}
+    PH1B   {switches {p 16} amp {}}
+    PH2    {switches {n 6} amp {}}
+    PH2B   {switches {p 12} amp {}}
+    PH3    {switches {n 2} amp {MN20 MN21 MN24 MN25}}
+    PH3B   {switches {p 4} amp {MP20 MP21 MP24 MP25}}
+    PH4    {switches {n 2} amp {MN22 MN23 MN26 MN27}}
+    PH4B   {switches {p 4} amp {MP22 MP23 MP26 MP27}}
+    PM     {switches {n 4} amp {}}
+    PMB    {switches {p 8} amp {}}
+    WAKE   {switches {n 2} amp {}}
+    WAKEB  {switches {p 4} amp {}}
+    STROBE {switches {n 2 p 4} amp {}}
+}
+
+# Fixed stages (um). The slow stages are sized for 150 fF of wiring on
+# their nodes, which the layout's routing gives.
+dict set design clkgen stages {
+    logic {n {w 0.3 l 0.13} p {w 0.5 l 0.13}}
+    slow  {p {w 0.3 l 0.5} cap {w 4 l 4}}
+    gap   {p {w 0.3 l 0.5} cap {w 4 l 4}}
+    nest  {p {w 0.3 l 0.5} cap {w 4 l 4}}
+    late  {p {w 0.3 l 0.5} cap {w 4 l 4}}
+    sense {n {w 0.3 l 0.13} p {w 0.5 l 0.13}}
+    line  {n {w 0.5 l 0.13} p {w 0.5 l 0.13} r {w 0.5 l 400} cap {w 32 l 4 ng 8}}
+    clamp {n {w 0.3 l 0.13}}
+}

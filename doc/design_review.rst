@@ -89,16 +89,26 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - Long-L NMOS in the logic leak 13 to 26 nA/um at fast_hot.
      - moderate
      - Every VDD-to-VSS path in power-down passes an off PMOS of L at least
-       0.5 um.
+       0.5 um. Logic NMOS are minimum length or stacked. Each cell gives its
+       leakage sum.
      - In ``ossa_amp`` every PMOS source on VDDA sits behind the header
        XMP14 (20/0.5 um, gate PD), and the start-up PMOS XMP13 (0.5/20 um)
-       is gated by PD. The standby bench is not built yet.
+       is gated by PD. In ``ossa_clkgen`` the logic sits behind the header
+       MPHDR (gate PD, L 0.5 um). The complement outputs must stay high in
+       power-down (C1 below), so their last stages sit on VDD with a stacked
+       NMOS pull-down, an exception to the rule that the leakage sum counts.
+       ``lodica::clkgen::pd_rule`` checks both forms on the gate list (tests
+       clkgen-pd-*), and the clk_standby row holds the cell to 0.15 uA at
+       three corners (``doc/clkgen.rst``). The block's standby bench is not
+       built yet.
    * - R10
      - Waking from all-VSS, the CMFB needs about 21 periods.
      - moderate
      - Reset state at VOCM with Phi3/Phi4 running during the wake count.
-     - Not covered yet: the clock generator and the transfer bench are not
-       built.
+     - The clock generator holds Phi1 and runs Phi3 and Phi4 for eight
+       periods after PD falls (clk_wake_count row at three corners,
+       ``doc/clkgen.rst``). The wake_time row waits for the top cell and the
+       transfer bench (``ossa:spec:wake_time``).
    * - R11
      - The fold node has a gain of 2.5 to 3.7, so the input capacitance is
        330 to 370 fF, not Cgg.
@@ -131,8 +141,11 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - The top cell gets a buffered Phi3 output as the sampling strobe, and
        its port table states the CLK polarity and the largest switched load.
        The transfer bench switches its load with that strobe.
-     - Not covered yet: the clock generator and the top cell are not built
-       (``lodica:review:strobe``).
+     - The clock generator has the STROBE port: high within Phi3 of each
+       conversion period once the count has released four held outputs,
+       and falling before Phi3 (clk_strobe_start and clk_strobe_lead rows).
+       The top cell's port table and the transfer bench with the switched
+       load are not built yet (``lodica:review:strobe``).
    * - S2
      - The predicted_error row takes A0 and gm from the extracted netlist it
        predicts. Tables that say 56 dB for an amplifier that has 46 dB would
@@ -268,3 +281,67 @@ slow_cold, the B switch is 288 Ohm there, kT/C on CH gives about 0.23 aF in
 100 Hz, the settled input capacitance does not worsen the residue, the
 holding error at tt is 0.16 %, and the output reaches 90 % in two held
 outputs.
+
+Review of the clock generator
+-----------------------------
+
+The clock generator's plan (gate list, power-down states, wake count and
+the Phi3 window) went to a fresh reviewer with the requirements and the
+change only. The reviewer worked the cases by hand and on the amplifier's
+amp_ac figures. Rows C1 to C4 are its findings, with our fix and what
+covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With every output at VSS in power-down, the complements drive the
+       transmission gates' PMOS on, so the switch network connects VREF and
+       the outputs to the held nodes while the block is meant to be off.
+     - serious
+     - The complements stay at VDD in power-down. Their last stage sits on
+       VDD with a two-NMOS pull-down and a PD clamp on its input. Their off
+       NMOS enter the leakage sum.
+     - clk_standby_state row (PH1B above 90 % of VDD and PH1 below 10 % in
+       power-down, three corners); tests clkgen-pd-unstacked and
+       clkgen-pd-unclamped.
+   * - C2
+     - The hold loop's time constant on amp_ac is 1.4 to 1.56 times
+       LODICA's model of it, so a line sized for five of LODICA's time
+       constants leaves Phi3 too short or the window too short at
+       slow_cold.
+     - moderate
+     - LODICA sizes the line with the time constants from amp_ac's
+       hold-loop crossover (39, 46 and 33 ns), for a window of five and a
+       Phi3 of four of them.
+     - ``lodica clkgen size`` (bounds at each corner, tests clkgen-line-*);
+       nest_ph3_fall and nest_ph4_fall on the clkgen bench
+       (``doc/clkgen.rst``).
+   * - C3
+     - The input common-mode loop trims K only from samples of conversion
+       phases, and the wake count holds Phi1, so the loop starts its
+       settling only after the wake.
+     - moderate
+     - The references cell must sample the loop during the wake count as
+       well, or its settling must fit in the wake_time row.
+     - Not covered yet: the references and the top cell are not built
+       (``lodica:review:wake_loop``).
+   * - C4
+     - Td is fixed, so the phase lengths follow CLK's duty cycle. The
+       reviewer found that a duty error of about 3 % uses up the room that
+       the overhead row leaves.
+     - minor
+     - The port table states CLK at 50 % duty. A bench at the duty limits
+       is to follow with the top cell's clock input.
+     - Not covered yet (``lodica:review:clk_duty``).
+
+The reviewer also asked that STROBE fall before Phi3 and carry no runt
+pulse, and that the lines discharge through an NMOS rather than the
+resistor. The late stages on the line outputs give the first (clk_strobe_lead
+row), and the lines were drawn with the NMOS.

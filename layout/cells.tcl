@@ -401,6 +401,12 @@ proc layout::generate {model params} {
 proc layout::mos_cell {model finger_width length fingers} {
     set params [list w $finger_width l $length nf $fingers m 1 guard 0 \
         topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]
+    # Under 0.16 um, and with no poly dogbone (l 0.30 um and up), the kit's
+    # generator puts the gate contact metal 0.145 um from the diffusion
+    # contacts' metal. Its gate contact is moved out to clear M1.b.
+    if {$finger_width < 0.16 && $length >= 0.30} {
+        lappend params gate_to_polycont 0.27
+    }
     set name [generate $model $params]
     set contact [expr {[device_kind $model] eq "nmos" ? "ndc" : "pdc"}]
     if {[string match sg13_hv_* $model]} {set contact hv$contact}
@@ -701,16 +707,25 @@ proc layout::draw_mos {piece device count x y} {
     getcell [dict get $geometry name] child 0 0 parent [snap $ox]um [snap $oy]um
     identify $piece
 
-    # Via pads on stripes, as tall as the gate bar clearance allows
-    set height [expr {min(0.30, 2.0 * ($bar - 0.08 - 0.18 - $middle))}]
-    if {$height < 0.21} {
-        error "$piece: finger width $finger_width um leaves no room for via1 pads"
+    # Via pads on stripes, as tall as the gate bar clearance allows. Where
+    # that is under 0.30 um the pad is kept 0.30 um square for M1.d and hung
+    # down from the clearance line, as long as it still meets the contacts.
+    set ceiling [expr {$bar - 0.08 - 0.18}]
+    set height [expr {min(0.30, 2.0 * ($ceiling - $middle))}]
+    set center $middle
+    if {$height < 0.30} {
+        set height 0.30
+        set center [expr {$ceiling - $height / 2.0}]
+        set contact_top [expr {$middle + [dict get $sg13g2::ruleset contact_size] / 2.0}]
+        if {$ceiling - $height > $contact_top - 0.05} {
+            error "$piece: finger width $finger_width um leaves no room for via1 pads"
+        }
     }
     set terminals {}
     set k 0
     foreach stripe $stripes {
         set sx [expr {$ox + $stripe}]
-        set sy [expr {$oy + $middle}]
+        set sy [expr {$oy + $center}]
         patch m1 $sx $sy 0.15 [expr {$height / 2.0}]
         lappend terminals [list [expr {$k % 2 == 0 ? $drain : $source}] $sx $sy via1]
         incr k

@@ -17,6 +17,6 @@ proc lodica::build {args} {
     return [file join $base {*}$args]
 }
 
-foreach part {kit gmid size schematic ossa network simulate} {
+foreach part {kit gmid size schematic ossa network simulate clkgen} {
     source [file join $lodica::home $part.tcl]
 }
