@@ -30,7 +30,7 @@ Cwakeb wakeb 0 30f
 Cstrobe strobe 0 35f
 
 .control
-tran 0.5n 17.5u 0 2n
+tran 0.5n 18u 0 2n
 meas tran vdd_level find v(vdd) at=0.1u
 let th = vdd_level/2
 
@@ -61,8 +61,9 @@ meas tran r3 when v(ph3)=$&th rise=1 td=$&r1
 meas tran f3 when v(ph3)=$&th fall=1 td=$&r3
 meas tran r4 when v(ph4)=$&th rise=1 td=$&r2
 meas tran f4 when v(ph4)=$&th fall=1 td=$&r4
-meas tran fm when v(pm)=$&th fall=1 td=$&r1
+meas tran r3n when v(ph3)=$&th rise=1 td=$&r1n
 meas tran rm when v(pm)=$&th rise=1 td=$&f1
+meas tran fm when v(pm)=$&th fall=1 td=$&rm
 meas tran fs when v(strobe)=$&th fall=1 td=$&r1
 
 let gap_12 = r2 - f1
@@ -82,12 +83,14 @@ if width_2 lt width_1
   let overhead_ns = (0.5e-6 - width_2)*1e9
 end
 let ph3_width_ns = (f3 - r3)*1e9
-let pm_margin_ns = (fm - r1)*1e9
-if (r3 - fm)*1e9 lt pm_margin_ns
-  let pm_margin_ns = (r3 - fm)*1e9
+* PM rises after Phi1 falls and falls only after the next Phi1 rises and
+* before the next Phi3 rises; a dip in between counts as its fall
+let pm_margin_ns = (rm - f1)*1e9
+if (fm - r1n)*1e9 lt pm_margin_ns
+  let pm_margin_ns = (fm - r1n)*1e9
 end
-if (rm - f1)*1e9 lt pm_margin_ns
-  let pm_margin_ns = (rm - f1)*1e9
+if (r3n - fm)*1e9 lt pm_margin_ns
+  let pm_margin_ns = (r3n - fm)*1e9
 end
 let strobe_lead_ns = (f3 - fs)*1e9
 

@@ -35,38 +35,16 @@ foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
     dict set printed $name $value
 }
 
-# EDGES AT HALF VDD, linear between the written points
-set threshold [expr {[dict get $c vdd] / 2.0}]
-set fh [open $wave]
-set previous {}
-set edges [dict create]
-while {[gets $fh line] >= 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 2 * [llength $ports]} {
-        error "$wave: a line of [llength $fields] fields"
-    }
-    set time [lindex $fields 0]
-    set values {}
-    foreach {t v} $fields {lappend values $v}
-    if {$previous ne ""} {
-        lassign $previous before old
-        foreach port $ports a $old b $values {
-            if {($a - $threshold) * ($b - $threshold) < 0} {
-                set at [expr {$before + ($time - $before) * ($threshold - $a) / ($b - $a)}]
-                dict lappend edges $port [list [expr {$b > $a ? "rise" : "fall"}] [format %.2f [expr {$at * 1e9}]]]
-            }
-        }
-    }
-    set previous [list $time $values]
-}
-close $fh
+# EDGES AT HALF VDD
+set edges [lodica::clkgen::crossings $wave $ports [expr {[dict get $c vdd] / 2.0}]]
 
 puts "corner $corner, netlist $netlist"
-puts "edges (ns) at half VDD from 12 us:"
+puts "edges (ns) at half VDD from 15 us:"
 foreach port $ports {
     set shown {}
     foreach edge [dict get $edges $port] {
-        if {[lindex $edge 1] >= 12000 && [lindex $edge 1] <= 14600} {lappend shown [join $edge " "]}
+        lassign $edge sense at
+        if {$at >= 15e-6 && $at <= 17.6e-6} {lappend shown "$sense [format %.2f [expr {$at * 1e9}]]"}
     }
     puts [format "  %-7s %s" $port [join $shown ", "]]
 }
@@ -74,7 +52,8 @@ puts "rising edges of ph3 and ph2 and of strobe after PD release (ns):"
 foreach port {ph3 ph2 strobe} {
     set shown {}
     foreach edge [dict get $edges $port] {
-        if {[lindex $edge 0] eq "rise" && [lindex $edge 1] > 1000} {lappend shown [lindex $edge 1]}
+        lassign $edge sense at
+        if {$sense eq "rise" && $at > 2e-6} {lappend shown [format %.2f [expr {$at * 1e9}]]}
     }
     puts [format "  %-7s %s" $port [join [lrange $shown 0 13] " "]]
 }

@@ -87,3 +87,173 @@ Sizing
 The hold-loop time constants are 1/(2 pi f) at the hold-loop crossover of
 amp_ac on the extracted amplifier (``doc/amplifier.rst``): 39, 46 and 33 ns
 at tt, slow_cold and fast_hot.
+
+Timing and currents
+-------------------
+
+The clkgen testbench (``benches/clkgen.sp``) drives CLK at 1 MHz with 2 ns
+edges, holds PD high for 2 us and loads each output with LODICA's planned
+load rounded up to 5 fF. It reads the edges at half VDD in the period that
+starts after 15 us, when the wake count is over and STROBE runs at every
+corner. The figures below are from ``signoff run signoff/ossa.toml`` of
+2026-12-21 on the extracted cell (wiring capacitance, see Layout), on the
+sources of the commit that brings this table.
+
+========================================  ======  =========  ========  ===========
+figure                                    tt      slow_cold  fast_hot  row
+========================================  ======  =========  ========  ===========
+Phi1/Phi2 non-overlap (ns)                13.98   19.94      11.09     at least 3
+Phi3 rises after Phi1 (ns)                34.51   49.40      27.58     at least 3
+Phi3 falls before Phi1 (ns)               228.24  282.65     204.63    at least 3
+Phi4 rises after Phi2 (ns)                29.86   42.26      24.23     at least 3
+Phi4 falls before Phi2 (ns)               229.25  285.86     205.80    at least 3
+edge overhead per half period (ns)        23.40   30.81      19.00     at most 50
+Phi3 width (ns)                           222.49  144.90     256.12
+PM margin (ns)                            15.85   22.81      13.25     at least 3
+STROBE falls before Phi3 (ns)             13.00   17.38      10.57     at least 3
+wake count (periods)                      8       8          8         exactly 8
+Phi2 pulses before the first STROBE       5       5          5         exactly 5
+current, PD high, CLK running (uA)        0.00022 0.000027   0.0103    at most 0.15
+current at 1 MHz, four periods (uA)       16.25   12.74      23.72
+========================================  ======  =========  ========  ===========
+
+The window after Phi3 holds five hold-loop time constants at every corner
+(195, 230 and 165 ns against 228, 283 and 205 ns). Phi3 lasts 145 ns at
+slow_cold, 3.2 hold-loop time constants against the four that LODICA sized
+for, so the hold loop leaves about 4 % of the disturbance of Phi3's start
+when STROBE falls, against 2 % at four. This stands in
+``signoff/pending`` (``lodica:clkgen:phi3_width``).
+
+The first Phi3 after PD release is short (about 25 ns at tt), because PD
+falls 250 ns into the CLK-low half. The counter counts it, and the wake
+count row, which counts Phi3 rising edges before the first Phi2, holds the
+two to each other.
+
+The clock generator draws 12.7 to 23.7 uA at 1 MHz, against the plan's
+3 uA for the clocks. About 6.3 pF of wiring in the layout, the two line
+capacitors of 1 pF and the eleven slow-stage capacitors are charged every
+period, and the slow edges draw crossover current in the gates they drive.
+This stands in ``signoff/pending`` (``lodica:budget:clock_current``).
+
+LODICA against the extracted cell
+---------------------------------
+
+LODICA's own runs of one line, Schmitt trigger and slow stage (``tclsh
+lodica/lodica clkgen size``, after ``make``) against the testbench on the
+extracted cell, at the same commit:
+
+========================================  ======  =========  ========
+figure                                    tt      slow_cold  fast_hot
+========================================  ======  =========  ========
+LODICA: Td (ns)                           210.7   251.4      200.0
+LODICA: window Td less late stage (ns)    196.4   232.0      188.3
+testbench: Phi3 falls before Phi1 (ns)    228.2   282.7      204.6
+ratio LODICA / testbench                  0.86    0.82       0.92
+LODICA: Phi3 (ns)                         271.4   230.7      282.7
+testbench: Phi3 width (ns)                222.5   144.9      256.1
+========================================  ======  =========  ========
+
+The line is slower on the extracted cell than in LODICA's run, which puts
+150 fF of wiring on each node. The wiring that extraction gives the line
+node is 135 fF, and the series pieces of the drawn resistor give the same
+resistance as one piece within 1 %, so neither explains the difference.
+At slow_cold the extracted line delay, from CLK to DA, is 314 ns against
+251 ns. The cause is not found yet; it is part of the open Phi3 row.
+
+Power-down
+----------
+
+In power-down the header MPHDR (31.52/0.5 um, gate PD) is off and an NMOS
+pulls VDDC to VSS, so every gate behind it starts from a known state. The
+complement outputs stay high through their last stages on VDD, so their
+stacked NMOS stand off between VDD and VSS. ``lodica::clkgen::pd_rule``
+checks on the gate list that every PMOS on VDD is the header or such a last
+stage, and that every NMOS is of minimum length, stacked or a capacitor.
+
+The leakage sum takes each device that stands off between VDD and VSS at
+its width times the off current per um of the fast_hot table (VGS 0,
+VDS 0.9 V). A stack is counted as its lower device alone, which leaks
+more than the stack. From ``tclsh lodica/lodica clkgen size``:
+
+============  =======  ======  ===========  =========
+device        w (um)   l (um)  nA per um    nA
+============  =======  ======  ===========  =========
+MPHDR         31.52    0.50    0.250        7.87
+MNPH1X2       0.32     0.13    2.155        0.69
+MNPH2X2       0.30     0.13    2.155        0.65
+MNPH3X2       0.30     0.13    2.155        0.65
+MNPH4X2       0.30     0.13    2.155        0.65
+MNPMX2        0.30     0.13    2.155        0.65
+MNWAKEY2      0.30     0.13    2.155        0.65
+sum                                         11.8
+============  =======  ======  ===========  =========
+
+The testbench reads 10.3 nA at fast_hot with PD high and CLK running, 0.87
+of the sum, against the 150 nA row. At tt and slow_cold it reads 0.22 nA
+and 0.03 nA.
+
+Second reading of the testbench's figures
+-----------------------------------------
+
+The testbench computes the non-overlap, the nesting margins, the overhead,
+the PM margin, the STROBE lead, the wake count and the STROBE start from
+the edges that its .meas lines find, with its own control-language lines.
+``make clkgen-reading`` runs the same testbench at tt on the extracted cell
+with the ports written to a file, and reads the edges at half VDD from
+that file by linear interpolation (``lodica::clkgen::crossings``, not
+ngspice's .meas). The figures below are worked by hand from those edges
+and set against what the testbench printed in the same run.
+
+Edges of the steady period (ns): Phi1 rises at 15027.60 and falls at
+15512.84, Phi2 rises at 15536.95 and falls at 16013.55, Phi1 rises again at
+16027.53. Phi3 rises at 15062.11 and falls at 15284.60, and next rises at
+16062.10. Phi4 rises at 15566.81 and falls at 15784.30. PM rises at
+15540.27 and next falls at 16046.25. STROBE falls at 15271.60.
+
+==========================  ===============================  =========  ==========
+figure                      worked from the edges            by hand    testbench
+==========================  ===============================  =========  ==========
+non-overlap                 smaller of 24.11 and 13.98       13.98      13.98
+Phi3 rises after Phi1       15062.11 - 15027.60              34.51      34.51
+Phi3 falls before Phi1      15512.84 - 15284.60              228.24     228.24
+Phi4 rises after Phi2       15566.81 - 15536.95              29.86      29.86
+Phi4 falls before Phi2      16013.55 - 15784.30              229.25     229.25
+overhead                    500 - smaller of 485.24, 476.60  23.40      23.40
+PM margin                   smaller of 27.43, 18.72, 15.85   15.85      15.85
+STROBE lead                 15284.60 - 15271.60              13.00      13.00
+wake count                  Phi3 rises before 9537.39        8          8
+STROBE start                Phi2 rises before 14063.30       5          5
+==========================  ===============================  =========  ==========
+
+Both readings agree to the last digit printed. Before this reading, the PM
+edges showed a dip of 3.6 ns at the end of each Phi2, which the testbench
+did not see because it took PM's fall after Phi1 rose. PM is now an SR
+latch set by Phi2 and cleared by the first nest stage, and the testbench
+takes PM's fall as the first one after its rise.
+
+Layout
+------
+
+``layout/clkgen.tcl`` draws the cell in Magic with the project's row
+engine (``layout/cells.tcl``): the resistor pieces, the capacitors, then
+an NMOS row and a PMOS row for each of the front end, the decode gates,
+two pairs of flip-flops and the drivers with the header. Each NMOS row has
+its own p+ ring, because LU.b asks for a substrate tie within 20 um of
+every n+ diffusion and the routing channels are taller than that. The cell
+is 63612 um2 and passes drc, lvs and pex in ``signoff run``.
+
+The cell is extracted with wiring capacitance only (``parasitics = "c"``).
+With resistance as well, the 2761 wire resistors made the testbench 13
+times slower than on the schematic, over an hour a corner, while a wire's
+RC is a few ps against margins of 3 ns.
+
+Simulation notes
+----------------
+
+The testbench runs in about four minutes a corner on the extracted cell
+with a 2 ns step limit. On the schematic netlist the transient stops with
+"timestep too small" at PD release or at the counter's first edges, with
+trapezoidal and Gear integration alike; with VDDC fed from a source instead
+of the header it runs through. The extracted cell, with its wiring
+capacitance, runs through at all three corners. The schematic is therefore
+not used for the rows.

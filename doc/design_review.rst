@@ -212,8 +212,10 @@ reported, with our fix and what covers them.
        before Phi1 falls, which goes to the clock generator's nesting
        margins. C2's switches stay at minimum size (0.5/0.13 and
        1/0.13 um in ``ossa_amp``).
-     - Not covered yet: the clock generator and the transfer bench are not
-       built (``lodica:review:phi3_end``).
+     - The clock generator ends Phi3 at least five hold-loop time
+       constants before Phi1 (clk_nest_ph3_fall, 205 to 283 ns at the three
+       corners, ``doc/clkgen.rst``). The transfer bench that shows the
+       charge settled is not built yet (``lodica:review:phi3_end``).
    * - N2
      - LODICA's recovery residue is low: 0.37 % at slow_cold and 4 pF
        against 0.63 % in the reviewer's model, which adds the output and
@@ -255,7 +257,9 @@ reported, with our fix and what covers them.
      - Phi3 and Phi4 run during the wake count while Phi1 is held, as the
        plan and the clock generator issue state. The CMFB node may also be
        precharged to VBREF during power-down.
-     - Not covered yet: wake_time row (``lodica:cell:ossa_clkgen``).
+     - The clock generator runs Phi3 and Phi4 through the eight periods of
+       the wake count (clk_wake_count row). The wake_time row waits for the
+       top cell (``ossa:spec:wake_time``).
    * - N6
      - 262 units (CC at 97 units, the count the reviewer had), about 360
        with dummies and spacers, take 19000 to 37000 um2 depending on the

@@ -51,11 +51,9 @@ namespace eval lodica::clkgen {
         OP2 nand2  {H2B E2 Q3}        logic
         OP3 nand3  {H3B E1D DBL RSTN} logic
         OP4 nand3  {H4B E2D DAL RSTN} logic
-        OPM1 inv   {E2N E2}           logic
-        OPM2 inv   {E1MN E1M}         logic
-        OPM3 nand2 {PY P1 E1MN}       logic
-        OPM4 nand2 {PX E2N PY}        logic
-        OPM5 nand2 {HMB PX Q3}        logic
+        OPM1 nor2  {PMQ E1M PMQN}     logic
+        OPM2 nor2  {PMQN E2 PMQ}      logic
+        OPM3 nand2 {HMB PMQ Q3}       logic
 
         CT1 inv    {P3 H3B}           logic
         CT2 nor2   {K0 P3 VALID}      logic
@@ -793,4 +791,57 @@ proc lodica::clkgen::Below {records node} {
         }
     }
     return 0
+}
+
+# WAVEFORM READING
+
+# Crossings of THRESHOLD in a file that ngspice's wrdata wrote for the
+# vectors NAMES (time and value pairs per line), linear between points: a
+# dict name -> list of {rise|fall seconds}
+proc lodica::clkgen::crossings {path names threshold} {
+    if {![file readable $path]} {
+        error "lodica: no waveform file $path"
+    }
+    set fh [open $path]
+    set previous {}
+    set edges [dict create]
+    foreach name $names {
+        dict set edges $name {}
+    }
+    set number 0
+    while {[gets $fh line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 * [llength $names]} {
+            close $fh
+            error "lodica: $path line $number has [llength $fields] fields, not [expr {2 * [llength $names]}]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $fh
+                error "lodica: $path line $number has '$field', not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        set values {}
+        foreach {- value} $fields {
+            lappend values $value
+        }
+        if {$previous ne ""} {
+            lassign $previous before old
+            foreach name $names a $old b $values {
+                if {($a - $threshold) * ($b - $threshold) < 0 || ($b == $threshold && $a != $threshold)} {
+                    set at [expr {$before + ($time - $before) * ($threshold - $a) / ($b - $a)}]
+                    dict lappend edges $name [list [expr {$b > $a ? "rise" : "fall"}] $at]
+                }
+            }
+        }
+        set previous [list $time $values]
+    }
+    close $fh
+    if {$number < 2} {
+        error "lodica: $path holds fewer than two points"
+    }
+    return $edges
 }

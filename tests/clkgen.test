@@ -30,7 +30,7 @@ test clkgen-ports {every output port has a driver and the cell has its devices} 
     set text [lodica::clkgen::subckt $classes]
     list [regexp {^\.subckt ossa_clkgen VDD VSS CLK PD PH1 PH1B} $text] [dict size $sizes] \
         [llength [lsearch -all -regexp [split $text \n] {^X}]]
-} -result {1 349 349}
+} -result {1 345 345}
 
 test clkgen-unknown-gate {an unknown gate type fails} -body {
     lodica::clkgen::Gate X1 xor2 {Y A B} logic $classes
@@ -221,6 +221,41 @@ test clkgen-leakage-hand {the header's share against its width times the table's
     set item [lsearch -inline -index 1 [lodica::clkgen::leakage $sizes fast_hot] MPHDR]
     expr {abs([dict get $item current] - 8.0 * [dict get $row id_w]) < 1e-15}
 } -result 1
+
+# WAVEFORM READING
+# a: 0, 1.0, 1.2, 0.2 V; b: 1.2, 0.8, 0.2, 1.0 V at 0 to 3 ns
+set wave [file join $cases clkgen_wave.txt]
+
+test clkgen-crossings-hand {edges at 0.6 V against a hand reading, both senses} -body {
+    set edges [lodica::clkgen::crossings $wave {a b} 0.6]
+    set result {}
+    foreach name {a b} {
+        foreach edge [dict get $edges $name] {
+            lassign $edge sense at
+            lappend result $name $sense [format %.4f [expr {$at * 1e9}]]
+        }
+    }
+    set result
+} -result {a rise 0.6000 a fall 2.6000 b fall 1.3333 b rise 2.5000}
+
+test clkgen-crossings-fields {a line with a field missing fails} -body {
+    set path [makeFile " 0 0 0 1.2\n 1e-9 1.0 1e-9\n" clkgen_short.txt]
+    lodica::clkgen::crossings $path {a b} 0.6
+} -returnCodes error -match glob -result {*line 2 has 3 fields, not 4}
+
+test clkgen-crossings-garbled {a field that is no number fails} -body {
+    set path [makeFile " 0 0 0 1.2\n 1e-9 1.0 1e-9 0.8x\n" clkgen_garbled.txt]
+    lodica::clkgen::crossings $path {a b} 0.6
+} -returnCodes error -match glob -result {*line 2 has '0.8x', not a number}
+
+test clkgen-crossings-missing {a missing waveform file fails} -body {
+    lodica::clkgen::crossings [file join $cases no_such_wave.txt] {a b} 0.6
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test clkgen-crossings-empty {a file of one point fails} -body {
+    set path [makeFile " 0 0 0 1.2\n" clkgen_one.txt]
+    lodica::clkgen::crossings $path {a b} 0.6
+} -returnCodes error -match glob -result {*fewer than two points}
 
 # BENCH
 test clkgen-bench-loads {every load of the bench is at least LODICA's planned load} -body {

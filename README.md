@@ -2,16 +2,18 @@
 
 LODICA (Loop-Oriented Design of Integrated Capacitive Amplifiers) is a Tcl package that sizes switched-capacitor sensor front ends on IHP SG13G2. It turns the published analysis of the over-sampling successive-approximation (OSSA) charge amplifier into procs, sweeps its own gm/ID tables at each corner with ngspice, and writes device sizes into xschem schematics. The cells are drawn in Magic from the same size dictionary and signed off with `signoff`.
 
-The first block is the OSSA capacitance-to-voltage converter of a duty-cycled MEMS accelerometer. Its amplifier cell `ossa_amp` is built and signed off today. The rest of the block, the charge pump and the hand-over views are listed in `signoff/pending`.
+The first block is the OSSA capacitance-to-voltage converter of a duty-cycled MEMS accelerometer. Its amplifier cell `ossa_amp` and its clock generator `ossa_clkgen` are built and meet their rows today (`doc/amplifier.rst`, `doc/clkgen.rst`). The rest of the block, the charge pump and the hand-over views are listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sweeps the gm/ID tables, sizes the amplifier and the capacitor network from `designs/ossa.tcl`, writes the sized schematic, netlists it with xschem and draws the layout in Magic (all under `build/`) |
+| `make` | sweeps the gm/ID tables, sizes the amplifier, the capacitor network and the clock generator from `designs/ossa.tcl`, writes the sized schematics, netlists them with xschem and draws the layouts in Magic (all under `build/`) |
 | `make check` | the test command: `make`, then `signoff run signoff/ossa.toml`, then the tcltest suites (`tests/all.tcl`) |
+| `make draw-clkgen` | redraws `xschem/ossa_clkgen.sch` from the clock generator's gate list in `lodica/clkgen.tcl`, after a change of the gates |
+| `make clkgen-reading` | runs the clkgen bench at tt on the extracted clock generator and reads its edges from the written waveform (`doc/clkgen.rst`); not part of `make check` |
 
-After `make`, `tclsh lodica/lodica predict ossa --corner tt` prints LODICA's predicted gain error of the held output at a corner, and `tclsh lodica/lodica budget ossa` the budget of `doc/ossa_analysis.rst` at every corner.
+After `make`, `tclsh lodica/lodica clkgen size` prints the clock generator's loads, line delays and leakage sum, `tclsh lodica/lodica predict ossa --corner tt` prints LODICA's predicted gain error of the held output at a corner, and `tclsh lodica/lodica budget ossa` the budget of `doc/ossa_analysis.rst` at every corner.
 
 `.ci/run` installs Tcl and tcllib when they are missing, checks that the tools below are on PATH, runs `make check` with an xschem folder in HOME, prints `signoff/pending`, and fails when sign-off says FAIL or a test fails.
 
