@@ -138,6 +138,11 @@ Cloeb oen 0 {cload_ol}
 * operating point does not converge without it at tt and slow_cold
 .option rshunt=1e12
 
+* KLU instead of the default Sparse solver: with Sparse the slow_cold operating point
+* converged or fell back to the transient one (over 30 minutes) depending on
+* the order in which Magic named the extracted net pieces
+.option klu
+
 * starting levels for the operating point, outside and inside each copy; without
 * them Newton's iteration fails on the bias start-up and the servo loops, and the
 * transient fallback crawls through the 1 GH inductors
