@@ -134,14 +134,12 @@ Vsoeb soeb 0 dc 0 ac 0.5
 Cloea oep 0 {cload_ol}
 Cloeb oen 0 {cload_ol}
 
-* rshunt ties every node to ground through 1 Tohm; the extracted netlist's
-* operating point does not converge without it at tt and slow_cold
-.option rshunt=1e12
-
-* KLU instead of the default Sparse solver: with Sparse the slow_cold operating point
-* converged or fell back to the transient one (over 30 minutes) depending on
-* the order in which Magic named the extracted net pieces
-.option klu
+* rshunt ties every node to ground through 10 Gohm. With 1 Tohm the
+* slow_cold operating point converged or fell back to the transient one
+* (over 30 minutes, or a failure) depending on the order in which Magic
+* named the extracted net pieces. 10 Gohm loads the outputs 3000 times less
+* than the amplifier's own output resistance (0.06 dB of A0 at slow_cold).
+.option rshunt=1e10
 
 * starting levels for the operating point, outside and inside each copy; without
 * them Newton's iteration fails on the bias start-up and the servo loops, and the

@@ -41,11 +41,11 @@ power-down. Each CLK edge starts an RC line (a PMOS and an rppd resistor
 charging an NMOS gate capacitor, discharged at once by an NMOS) whose
 Schmitt trigger gives a rising edge Td after the CLK edge. The two delayed
 edges set and clear a cross-coupled NOR pair. Each latch output passes a
-gap stage, a slow rising edge of a long PMOS into a gate capacitor, so
+gap stage, a slow rising edge of a weak PMOS into a gate capacitor, so
 the outgoing phase falls before the incoming one rises. Two nest stages
-after each outer phase start Phi3 and Phi4 later still. Phi3 ends a few ns
-after the CLK edge that ends Phi1 one line delay later, so Phi3 ends about
-Td before Phi1; the hold loop settles the charge that C2's switches inject
+after each outer phase start Phi3 and Phi4 later still. Phi3 ends one late
+stage after the CLK edge that ends Phi1 one line delay later, so Phi3 ends
+Td less the late stage before Phi1; the hold loop settles the charge that C2's switches inject
 in that window. Phi4 ends the same way inside Phi2.
 
 PD release first turns on the header, then a slow stage releases the
@@ -77,12 +77,17 @@ Sizing
   out at the least width (0.3 and 0.5 um).
 * Header: three times the PMOS width of the drivers behind it, L 0.5 um.
 * Decap on VDDC: the true outputs' loads over a 10 % droop.
-* Line length: Td must be at least five hold-loop time constants (design
-  review N1 and C2) and Phi3, half a period less Td and 30 ns of overhead,
-  at least four. LODICA runs the line with its Schmitt trigger at each
-  corner at two lengths, fits Td, takes the least length that holds the
-  window at every corner, rounded up to 10 um, and confirms both bounds at
-  that length with a third run.
+* Line length: the window from the end of Phi3 to the end of Phi1, Td
+  less the late stage, must hold five hold-loop time constants (design
+  review N1 and C2), and Phi3, half a period less Td, the gap and two nest
+  stages plus the late stage, must last four. LODICA runs the line with its
+  Schmitt trigger and one of each slow stage at each corner, with 150 fF
+  of wiring on every node, at two lengths. It fits Td, takes the least
+  length that holds the window at every corner, rounded up to 10 um, and
+  confirms both bounds at that length with a third run, together with
+  gap, nest and late stages of at least twice the 3 ns margin.
+* Slow stages: gap, nest, late and reset stages are a 0.3/0.5 um PMOS
+  into a 4/4 um NMOS gate capacitor, fixed in the design file.
 
 The hold-loop time constants are 1/(2 pi f) at the hold-loop crossover of
 amp_ac on the extracted amplifier (``doc/amplifier.rst``): 39, 46 and 33 ns
