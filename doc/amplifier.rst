@@ -326,9 +326,16 @@ Open points
   switch off, so XMN12 kept injecting 0.06 to 0.37 uA into NB1. XMN11 is now
   gated by VCN, and ST settles at 6 to 8 mV at every corner (amp_startup).
 * The testbench phase is now wrapped into -180 to 180 degrees before the
-  margin is taken, and ``.option rshunt=1e12`` is part of the testbench,
+  margin is taken, and ``.option rshunt=1e12`` became part of the testbench,
   because the extracted netlist's operating point did not converge at tt and
-  slow_cold without it.
+  slow_cold without it. With 1 Tohm the slow_cold operating point still
+  depended on the order in which Magic named the extracted net pieces: two
+  of four extractions on 2026-12-21 fell back to the transient operating
+  point, one of them for over 30 minutes. The testbench now uses 10 Gohm,
+  and both failing extractions converge at once. At slow_cold they read A0
+  59.86 dB where the runs that converged with 1 Tohm read 59.92 dB. At tt
+  one of them reads 46.41 uA against 46.31 uA with 1 Tohm, because the
+  shunts on the open-loop copy's nodes draw from its supply.
 * The CI run of commit 3a8bd0e failed amp_range at fast_hot (swing_ok 0),
   although the same deck gave 1 here. With ``itl1=500`` the fast_hot deck
   reproduced it: the open-loop copy at VOCM +/-0.16 V settled at 4.16 and

@@ -2,12 +2,12 @@ CI budget
 =========
 
 CI must end within 60 minutes on a 2-core machine. The figures below are from
-one ``.ci/run`` on a clean clone of main at commit 85f9c05, run of
-2026-12-20 on this machine (8 cores) with the run held to two cores by
+one ``.ci/run`` on a clean clone of main at commit c8d69ed, run of
+2026-12-21 on this machine (8 cores) with the run held to two cores by
 ``taskset -c 0,1``. The stage times come from the stamps that ``make check``
 prints, the check times from signoff's own report, and the bench times from
-the run folders under ``build/signoff/ossa/spec``. The run was green
-(SIGNOFF OPEN, 167 tests passed).
+the run folders under ``build/signoff/ossa/spec`` (deck written to log last
+written). The run was green in 821 s (SIGNOFF OPEN, 207 tests passed).
 
 Stages
 ------
@@ -15,15 +15,13 @@ Stages
 ==================================================  ==========
 Stage                                               wall time
 ==================================================  ==========
-``make all``: gm/ID sweeps, sizing of the           14 s
-amplifier and the network, schematic, netlist,
-Magic layout
-``signoff run signoff/ossa.toml``                   188 s
-tcltest suites (``tests/all.tcl``)                  29 s
+``make all``: gm/ID sweeps, sizing of the           69 s
+amplifier, the network and the clock generator
+(nine delay runs), schematics, netlists, Magic
+layouts
+``signoff run signoff/ossa.toml``                   713 s
+tcltest suites (``tests/all.tcl``)                  39 s
 ==================================================  ==========
-
-The tests take longer than before because ``tests/ossa.test`` runs amp_ac
-once on the schematic at tt (about 7 s) and the bias core at each corner.
 
 Sign-off checks
 ---------------
@@ -31,10 +29,10 @@ Sign-off checks
 ==========  ==========  ==============================================
 Check       wall time   what runs
 ==========  ==========  ==============================================
-drc         22 s        KLayout deck on ``ossa_amp``
-lvs         2 s         Magic extraction and Netgen
-pex         11 s        rc extraction
-spec        186 s       six bench runs, two at a time
+drc         138 s       KLayout deck on ``ossa_amp`` and ``ossa_clkgen``
+lvs         5 s         Magic extraction and Netgen
+pex         7 s         rc extraction of ``ossa_amp``, c of ``ossa_clkgen``
+spec        712 s       nine bench runs, two at a time
 ==========  ==========  ==============================================
 
 Bench runs on the extracted netlist, one ngspice thread each:
@@ -42,12 +40,18 @@ Bench runs on the extracted netlist, one ngspice thread each:
 ============  =====  =========  ========
 Bench         tt     slow_cold  fast_hot
 ============  =====  =========  ========
-amp_ac        86 s   117 s      90 s
-amp_startup   11 s   13 s       13 s
+amp_ac        113 s  154 s      118 s
+amp_startup   15 s   14 s       14 s
+clkgen        252 s  243 s      255 s
 ============  =====  =========  ========
+
+The clkgen testbench simulates 18 us of the 345-device cell with a 2 ns
+step limit; with the rc netlist it ran 13 times slower than on the
+schematic, which is why the cell is extracted with capacitance only
+(``doc/clkgen.rst``).
 
 The gm/ID sweeps take 6 s with three runs at a time, and 11 s one run at a
 time. The behavioural OSSA bench takes about 0.2 s a run. Most of the
 amp_ac time is its operating point: it holds six copies of the extracted
-cell, and the nodesets of the testbench are what keep Newton's iteration from
-falling back to the slow transient operating point.
+cell, and the nodesets and the 10 Gohm shunts of the testbench are what keep
+Newton's iteration from falling back to the slow transient operating point.
