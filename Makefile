@@ -47,10 +47,11 @@ build/xschem/ossa_clkgen.spice: build/xschem/ossa_clkgen.sch
 draw-clkgen: build/lodica/ossa_clkgen.sizes
 	$(LODICA) clkgen draw
 
-# Second reading of the clkgen bench's edges at tt, for doc/clkgen.rst
+# Second reading of the clkgen bench's edges, for doc/clkgen.rst
+CORNER ?= tt
 clkgen-reading: all
 	signoff extract signoff/ossa.toml ossa_clkgen
-	tclsh benches/clkgen_reading.tcl build/extracted/ossa_clkgen.spice tt
+	tclsh benches/clkgen_reading.tcl build/extracted/ossa_clkgen.spice $(CORNER)
 
 # LAYOUT
 build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spice layout/amp.tcl layout/cells.tcl

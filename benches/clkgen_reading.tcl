@@ -8,7 +8,7 @@ if {$netlist eq "" || $corner eq ""} {
     puts stderr "usage: clkgen_reading.tcl NETLIST CORNER"
     exit 2
 }
-set ports {clk ph1 ph2 ph3 ph4 pm strobe ph1b}
+set ports {clk ph1 ph2 ph3 ph4 pm strobe ph1b xdut.na xdut.da}
 
 # DECK
 # The bench as signoff runs it, with the ports written out as well
@@ -56,6 +56,41 @@ foreach port {ph3 ph2 strobe} {
         if {$sense eq "rise" && $at > 2e-6} {lappend shown [format %.2f [expr {$at * 1e9}]]}
     }
     puts [format "  %-7s %s" $port [join [lrange $shown 0 13] " "]]
+}
+# LINE A after the first CLK rise after 15 us
+set rise {}
+foreach edge [dict get $edges clk] {
+    lassign $edge sense at
+    if {$sense eq "rise" && $at > 15e-6} {set rise $at; break}
+}
+if {$rise eq ""} {
+    error "no CLK rise after 15 us in $wave"
+}
+set levels {}
+set fh [open $wave]
+set marks [list [expr {$rise + 100e-9}] [expr {$rise + 200e-9}] [expr {$rise + 300e-9}]]
+set previous {}
+while {[gets $fh line] >= 0 && [llength $marks] > 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    set time [lindex $fields 0]
+    set value [lindex $fields [expr {2 * [lsearch $ports xdut.na] + 1}]]
+    if {$previous ne "" && $time >= [lindex $marks 0]} {
+        lassign $previous before old
+        set mark [lindex $marks 0]
+        lappend levels [format %.3f [expr {$old + ($value - $old) * ($mark - $before) / ($time - $before)}]]
+        set marks [lrange $marks 1 end]
+    }
+    set previous [list $time $value]
+}
+close $fh
+set da {}
+foreach edge [dict get $edges xdut.da] {
+    lassign $edge sense at
+    if {$sense eq "rise" && $at > $rise} {set da $at; break}
+}
+puts "line node NA at 100, 200 and 300 ns after the CLK rise at [format %.2f [expr {$rise * 1e9}]] ns: $levels"
+if {$da ne ""} {
+    puts "CLK rise to DA rise: [format %.1f [expr {($da - $rise) * 1e9}]] ns"
 }
 puts "figures the bench printed:"
 dict for {name value} $printed {

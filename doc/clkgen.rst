@@ -159,11 +159,17 @@ testbench: Phi3 width (ns)                222.5   144.9      256.1
 ========================================  ======  =========  ========
 
 The line is slower on the extracted cell than in LODICA's run, which puts
-150 fF of wiring on each node. The wiring that extraction gives the line
-node is 135 fF, and the series pieces of the drawn resistor give the same
-resistance as one piece within 1 %, so neither explains the difference.
-At slow_cold the extracted line delay, from CLK to DA, is 314 ns against
-251 ns. The cause is not found yet; it is part of the open Phi3 row.
+150 fF of wiring on each node. At slow_cold ``make clkgen-reading
+CORNER=slow_cold`` reads 314.0 ns from CLK to DA on the extracted cell, and
+``lodica clkgen size`` 251.4 ns. The ramp on the line node is nearly the
+same in both: 0.504, 0.694 and 0.816 V at 100, 200 and 300 ns on the
+extracted cell, 0.530, 0.710 and 0.828 V in LODICA's run. The difference is
+where the Schmitt trigger trips: about 0.77 V in LODICA's run and about
+0.82 V on the extracted cell. That is near the top of the ramp, where it
+rises by about 1 mV per ns, so a few tens of mV of trip point move Td by
+tens of ns. The cause of the higher trip point on the extracted cell is not
+found yet. A trip point near half VDD, where the ramp is twice as steep,
+would make Td far less sensitive to it.
 
 Power-down
 ----------

@@ -454,6 +454,9 @@ proc lodica::clkgen::stage_delays {classes corner dir {wiring 150f}} {
         "meas tran line trig v(cg) val=\$&th fall=1 targ v(da) val=\$&th rise=1" \
         "meas tran gap trig v(cg) val=\$&th rise=1 targ v(e1) val=\$&th rise=1" \
         "meas tran nest trig v(cg) val=\$&th rise=1 targ v(e2) val=\$&th rise=1" \
+        "meas tran ramp1 find v(na) at=121n" "meas tran ramp2 find v(na) at=221n" \
+        "meas tran ramp3 find v(na) at=321n" \
+        "echo \"ramp \$&ramp1 \$&ramp2 \$&ramp3\"" \
         "meas tran late trig v(cg) val=\$&th fall=1 targ v(dal) val=\$&th fall=1" \
         "echo \"delays \$&line \$&gap \$&nest \$&late\"" \
         ".endc" ".end" ""] \n]
@@ -467,7 +470,10 @@ proc lodica::clkgen::stage_delays {classes corner dir {wiring 150f}} {
             error "lodica: the delay run at $corner printed '$line $gap $nest $late' (see $dir)"
         }
     }
-    return [dict create line $line gap $gap nest $nest late $late]
+    if {![regexp -line {^ramp (\S+) (\S+) (\S+)$} $out -> ramp1 ramp2 ramp3]} {
+        error "lodica: the delay run at $corner printed no line levels (see $dir)"
+    }
+    return [dict create line $line gap $gap nest $nest late $late ramp [list $ramp1 $ramp2 $ramp3]]
 }
 
 # Resistor length of the RC lines. Phi1 ends Td after a CLK edge and Phi3
@@ -662,6 +668,10 @@ proc lodica::clkgen::report_lines {report classes} {
             [expr {[dict get $r line] * 1e9}] [expr {[dict get $r window] * 1e9}] [expr {[dict get $r phi3] * 1e9}] \
             [expr {[dict get $r tau] * 1e9}] [expr {[dict get $r gap] * 1e9}] [expr {[dict get $r nest] * 1e9}] \
             [expr {[dict get $r late] * 1e9}]]
+    }
+    lappend lines [format "%-16s %s" "line node" "V at 100, 200 and 300 ns after the CLK edge"]
+    foreach corner [lodica::kit::corner_names] {
+        lappend lines [format "%-16s %s" $corner [join [lmap v [dict get $report $corner ramp] {format %.3f $v}] " "]]
     }
     lappend lines [format "%-16s %8s %8s %8s" output "load fF" "final n" "final p"]
     variable pairs

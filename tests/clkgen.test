@@ -171,7 +171,7 @@ proc ::clkgentest::line {slopes taus {stage 8e-9}} {
     rename ::lodica::clkgen::stage_delays ::clkgentest::real_delays
     proc ::lodica::clkgen::stage_delays {classes corner dir} [string map [list SLOPES [list $slopes] STAGE $stage] {
         set l [dict get $classes line r l]
-        return [dict create line [expr {$l * [dict get SLOPES $corner]}] gap STAGE nest STAGE late STAGE]
+        return [dict create line [expr {$l * [dict get SLOPES $corner]}] gap STAGE nest STAGE late STAGE ramp {0.5 0.7 0.8}]
     }]
     set code [catch {
         set changed $design
