@@ -107,35 +107,38 @@ sources of the commit that brings this table.
 ========================================  ======  =========  ========  ===========
 figure                                    tt      slow_cold  fast_hot  row
 ========================================  ======  =========  ========  ===========
-Phi1/Phi2 non-overlap (ns)                13.98   19.94      11.09     at least 3
-Phi3 rises after Phi1 (ns)                34.51   49.40      27.58     at least 3
-Phi3 falls before Phi1 (ns)               228.24  282.65     204.63    at least 3
-Phi4 rises after Phi2 (ns)                29.86   42.26      24.23     at least 3
-Phi4 falls before Phi2 (ns)               229.25  285.86     205.80    at least 3
-edge overhead per half period (ns)        23.40   30.81      19.00     at most 50
-Phi3 width (ns)                           222.49  144.90     256.12
-PM margin (ns)                            15.85   22.81      13.25     at least 3
-STROBE falls before Phi3 (ns)             13.00   17.38      10.57     at least 3
+Phi1/Phi2 non-overlap (ns)                14.04   19.78      11.01     at least 3
+Phi3 rises after Phi1 (ns)                34.70   49.40      27.66     at least 3
+Phi3 falls before Phi1 (ns)               186.60  230.03     166.46    at least 3
+Phi4 rises after Phi2 (ns)                29.71   42.01      23.84     at least 3
+Phi4 falls before Phi2 (ns)               187.82  233.81     167.51    at least 3
+edge overhead per half period (ns)        23.13   30.62      19.05     at most 50
+Phi3 width (ns)                           263.50  197.01     294.23
+PM margin (ns)                            15.76   23.09      12.82     at least 3
+STROBE falls before Phi3 (ns)             13.00   17.63      10.54     at least 3
 wake count (periods)                      8       8          8         exactly 8
 Phi2 pulses before the first STROBE       5       5          5         exactly 5
-current, PD high, CLK running (uA)        0.00022 0.000027   0.0103    at most 0.15
-current at 1 MHz, four periods (uA)       16.25   12.74      23.72
+current, PD high, CLK running (uA)        0.00025 0.000027   0.0103    at most 0.15
+current at 1 MHz, four periods (uA)       15.92   12.59      22.75
 ========================================  ======  =========  ========  ===========
 
-The window after Phi3 holds five hold-loop time constants at every corner
-(195, 230 and 165 ns against 228, 283 and 205 ns). Phi3 lasts 145 ns at
-slow_cold, 3.2 hold-loop time constants against the four that LODICA sized
-for, so the hold loop leaves about 4 % of the disturbance of Phi3's start
-when STROBE falls, against 2 % at four. This stands in
-``signoff/pending`` (``lodica:clkgen:phi3_width``).
+Phi3 lasts at least four hold-loop time constants at every corner (263.5,
+197.0 and 294.2 ns against 156, 184 and 132 ns). The window after Phi3
+holds five at slow_cold and fast_hot (230.0 and 166.5 ns against 230 and
+165 ns) but 4.78 at tt (186.6 ns against 195 ns), so the hold loop leaves
+0.84 % of the charge that C2's switches inject there, against 0.67 % at
+five. This stands in ``signoff/pending`` (``lodica:clkgen:window``). The two
+bounds leave little room: Td spreads by 1.25 from tt to slow_cold on the
+extracted cell (210.0 and 262.8 ns from CLK to DA, ``make
+clkgen-reading``), and the hold-loop time constant by 1.18.
 
 The first Phi3 after PD release is short (about 25 ns at tt), because PD
 falls 250 ns into the CLK-low half. The counter counts it, and the wake
 count row, which counts Phi3 rising edges before the first Phi2, holds the
 two to each other.
 
-The clock generator draws 12.7 to 23.7 uA at 1 MHz, against the plan's
-3 uA for the clocks. About 6.3 pF of wiring in the layout, the two line
+The clock generator draws 12.6 to 22.8 uA at 1 MHz, against the plan's
+3 uA for the clocks. About 6.2 pF of wiring in the layout (signoff's wiring figure), the two line
 capacitors of 1 pF and the eleven slow-stage capacitors are charged every
 period, and the slow edges draw crossover current in the gates they drive.
 This stands in ``signoff/pending`` (``lodica:budget:clock_current``).
@@ -145,31 +148,38 @@ LODICA against the extracted cell
 
 LODICA's own runs of one line, Schmitt trigger and slow stage (``tclsh
 lodica/lodica clkgen size``, after ``make``) against the testbench on the
-extracted cell, at the same commit:
+extracted cell, at the same sources:
 
 ========================================  ======  =========  ========
 figure                                    tt      slow_cold  fast_hot
 ========================================  ======  =========  ========
-LODICA: Td (ns)                           210.7   251.4      200.0
-LODICA: window Td less late stage (ns)    196.4   232.0      188.3
-testbench: Phi3 falls before Phi1 (ns)    228.2   282.7      204.6
-ratio LODICA / testbench                  0.86    0.82       0.92
-LODICA: Phi3 (ns)                         271.4   230.7      282.7
-testbench: Phi3 width (ns)                222.5   144.9      256.1
+LODICA: Td (ns)                           215.3   272.6      187.4
+LODICA: window Td less late stage (ns)    201.0   253.2      175.7
+testbench: Phi3 falls before Phi1 (ns)    186.6   230.0      166.5
+ratio LODICA / testbench                  1.08    1.10       1.06
+LODICA: Phi3 (ns)                         266.8   209.4      295.3
+testbench: Phi3 width (ns)                263.5   197.0      294.2
 ========================================  ======  =========  ========
 
-The line is slower on the extracted cell than in LODICA's run, which puts
-150 fF of wiring on each node. At slow_cold ``make clkgen-reading
-CORNER=slow_cold`` reads 314.0 ns from CLK to DA on the extracted cell, and
-``lodica clkgen size`` 251.4 ns. The ramp on the line node is nearly the
-same in both: 0.504, 0.694 and 0.816 V at 100, 200 and 300 ns on the
-extracted cell, 0.530, 0.710 and 0.828 V in LODICA's run. The difference is
-where the Schmitt trigger trips: about 0.77 V in LODICA's run and about
-0.82 V on the extracted cell. That is near the top of the ramp, where it
-rises by about 1 mV per ns, so a few tens of mV of trip point move Td by
-tens of ns. The cause of the higher trip point on the extracted cell is not
-found yet. A trip point near half VDD, where the ramp is twice as steep,
-would make Td far less sensitive to it.
+LODICA's window leaves out the path from the CLK edge to the fall of the
+other line's sense output (CK, the line's discharge and the Schmitt
+trigger), which the late edge of Phi3 also takes, so it reads 6 to 10 %
+long.
+
+An earlier sizing (commit 05605d1) put no wiring on the Schmitt trigger's
+output SA in LODICA's runs, and chose 270 um. On the extracted cell the line was then
+25 % slower at slow_cold (314 ns from CLK to DA against 251 ns) and Phi3
+lasted only 145 ns there. The ramp on the line node was the same in both
+within 30 mV; the Schmitt trigger tripped later. With a slow input its
+output falls slowly at first, and the feedback device holds the trip point
+up while it does, so the load on SA moves the trip point, and the layout
+routes SA across the cell. LODICA's runs now put the same 150 fF on
+SA as on every other node and chose 220 um. At slow_cold the line then
+takes 262.8 ns from CLK to DA on the extracted cell (``make
+clkgen-reading CORNER=slow_cold``) against 272.6 ns in LODICA's run. A
+trip point near the top of a slow ramp stays sensitive to such loads; a
+sense stage with its trip point near half VDD, where the ramp is twice as
+steep, would be the next step.
 
 Power-down
 ----------
@@ -215,25 +225,26 @@ that file by linear interpolation (``lodica::clkgen::crossings``, not
 ngspice's .meas). The figures below are worked by hand from those edges
 and set against what the testbench printed in the same run.
 
-Edges of the steady period (ns): Phi1 rises at 15027.60 and falls at
-15512.84, Phi2 rises at 15536.95 and falls at 16013.55, Phi1 rises again at
-16027.53. Phi3 rises at 15062.11 and falls at 15284.60, and next rises at
-16062.10. Phi4 rises at 15566.81 and falls at 15784.30. PM rises at
-15540.27 and next falls at 16046.25. STROBE falls at 15271.60.
+Edges of the steady period (ns): Phi1 rises at 15986.83 and falls at
+16471.63, Phi2 rises at 16495.84 and falls at 16972.71, Phi1 rises again at
+16986.75. Phi3 rises at 16021.53 and falls at 16285.03, and next rises at
+17021.25. Phi4 rises at 16525.55 and falls at 16784.89. PM rises at
+16498.98 and next falls at 17005.49. STROBE falls at 16272.03.
 
 ==========================  ===============================  =========  ==========
 figure                      worked from the edges            by hand    testbench
 ==========================  ===============================  =========  ==========
-non-overlap                 smaller of 24.11 and 13.98       13.98      13.98
-Phi3 rises after Phi1       15062.11 - 15027.60              34.51      34.51
-Phi3 falls before Phi1      15512.84 - 15284.60              228.24     228.24
-Phi4 rises after Phi2       15566.81 - 15536.95              29.86      29.86
-Phi4 falls before Phi2      16013.55 - 15784.30              229.25     229.25
-overhead                    500 - smaller of 485.24, 476.60  23.40      23.40
-PM margin                   smaller of 27.43, 18.72, 15.85   15.85      15.85
-STROBE lead                 15284.60 - 15271.60              13.00      13.00
-wake count                  Phi3 rises before 9537.39        8          8
-STROBE start                Phi2 rises before 14063.30       5          5
+non-overlap                 smaller of 24.21 and 14.04       14.04      14.04
+Phi3 rises after Phi1       16021.53 - 15986.83              34.70      34.70
+Phi3 falls before Phi1      16471.63 - 16285.03              186.60     186.60
+Phi4 rises after Phi2       16525.55 - 16495.84              29.71      29.71
+Phi4 falls before Phi2      16972.71 - 16784.89              187.82     187.82
+overhead                    500 - smaller of 484.80, 476.87  23.13      23.13
+Phi3 width                  16285.03 - 16021.53              263.50     263.50
+PM margin                   smaller of 27.35, 18.74, 15.76   15.76      15.76
+STROBE lead                 16285.03 - 16272.03              13.00      13.00
+wake count                  Phi3 rises before 9496.20        8          8
+STROBE start                Phi2 rises before 14022.72       5          5
 ==========================  ===============================  =========  ==========
 
 Both readings agree to the last digit printed. Before this reading, the PM
@@ -251,7 +262,7 @@ an NMOS row and a PMOS row for each of the front end, the decode gates,
 two pairs of flip-flops and the drivers with the header. Each NMOS row has
 its own p+ ring, because LU.b asks for a substrate tie within 20 um of
 every n+ diffusion and the routing channels are taller than that. The cell
-is 63612 um2 and passes drc, lvs and pex in ``signoff run``.
+is 61542 um2 and passes drc, lvs and pex in ``signoff run``.
 
 The cell is extracted with wiring capacitance only (``parasitics = "c"``).
 With resistance as well, the 2761 wire resistors made the testbench 13

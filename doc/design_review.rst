@@ -212,10 +212,11 @@ reported, with our fix and what covers them.
        before Phi1 falls, which goes to the clock generator's nesting
        margins. C2's switches stay at minimum size (0.5/0.13 and
        1/0.13 um in ``ossa_amp``).
-     - The clock generator ends Phi3 at least five hold-loop time
-       constants before Phi1 (clk_nest_ph3_fall, 205 to 283 ns at the three
-       corners, ``doc/clkgen.rst``). The transfer bench that shows the
-       charge settled is not built yet (``lodica:review:phi3_end``).
+     - The clock generator ends Phi3 166 to 230 ns before Phi1 on the
+       extracted cell (clk_nest_ph3_fall, ``doc/clkgen.rst``): five
+       hold-loop time constants at slow_cold and fast_hot, 4.78 at tt
+       (``lodica:clkgen:window``). The transfer bench that shows the charge
+       settled is not built yet (``lodica:review:phi3_end``).
    * - N2
      - LODICA's recovery residue is low: 0.37 % at slow_cold and 4 pF
        against 0.63 % in the reviewer's model, which adds the output and

@@ -449,6 +449,7 @@ proc lodica::clkgen::stage_delays {classes corner dir {wiring 150f}} {
         {*}[Lines $devices $classes] \
         "CDA DA 0 $wiring" "CE1 E1 0 $wiring" "CE2 E2 0 $wiring" "CDAL DAL 0 $wiring" \
         "CGX GP1X 0 $wiring" "CNX DM1X 0 $wiring" "CLX LA1X 0 $wiring" "CNA NA 0 $wiring" \
+        "CSA SA 0 $wiring" \
         ".control" "tran 0.2n 1.4u" \
         "let th = [dict get $c vdd] / 2" \
         "meas tran line trig v(cg) val=\$&th fall=1 targ v(da) val=\$&th rise=1" \
