@@ -132,16 +132,17 @@ bounds leave little room: Td spreads by 1.25 from tt to slow_cold on the
 extracted cell (210.0 and 262.8 ns from CLK to DA, ``make
 clkgen-reading``), and the hold-loop time constant by 1.18.
 
-The first Phi3 after PD release is short (about 25 ns at tt), because PD
+The first Phi3 after PD release is short (about 65 ns at tt), because PD
 falls 250 ns into the CLK-low half. The counter counts it, and the wake
 count row, which counts Phi3 rising edges before the first Phi2, holds the
 two to each other.
 
-The clock generator draws 12.6 to 22.8 uA at 1 MHz, against the plan's
-3 uA for the clocks. About 6.2 pF of wiring in the layout (signoff's wiring figure), the two line
-capacitors of 1 pF and the eleven slow-stage capacitors are charged every
-period, and the slow edges draw crossover current in the gates they drive.
-This stands in ``signoff/pending`` (``lodica:budget:clock_current``).
+The clock generator draws 12.6 to 22.8 uA at 1 MHz, against the plan's 3 uA
+for the clocks. About 6.2 pF of wiring in the layout (signoff's wiring
+figure), the two line capacitors of 1 pF and the eleven slow-stage
+capacitors are charged every period, and the slow edges draw crossover
+current in the gates they drive. This stands in ``signoff/pending``
+(``lodica:budget:clock_current``).
 
 LODICA against the extracted cell
 ---------------------------------
@@ -167,19 +168,19 @@ trigger), which the late edge of Phi3 also takes, so it reads 6 to 10 %
 long.
 
 An earlier sizing (commit 05605d1) put no wiring on the Schmitt trigger's
-output SA in LODICA's runs, and chose 270 um. On the extracted cell the line was then
-25 % slower at slow_cold (314 ns from CLK to DA against 251 ns) and Phi3
-lasted only 145 ns there. The ramp on the line node was the same in both
-within 30 mV; the Schmitt trigger tripped later. With a slow input its
-output falls slowly at first, and the feedback device holds the trip point
-up while it does, so the load on SA moves the trip point, and the layout
-routes SA across the cell. LODICA's runs now put the same 150 fF on
-SA as on every other node and chose 220 um. At slow_cold the line then
-takes 262.8 ns from CLK to DA on the extracted cell (``make
-clkgen-reading CORNER=slow_cold``) against 272.6 ns in LODICA's run. A
-trip point near the top of a slow ramp stays sensitive to such loads; a
-sense stage with its trip point near half VDD, where the ramp is twice as
-steep, would be the next step.
+output SA in LODICA's runs, and chose 270 um. On the extracted cell the
+line was then 25 % slower at slow_cold (314 ns from CLK to DA against 251
+ns) and Phi3 lasted only 145 ns there. The ramp on the line node was the
+same in both within 30 mV; the Schmitt trigger tripped later. With a slow
+input its output falls slowly at first, and the feedback device holds the
+trip point up while it does, so the load on SA moves the trip point, and
+the layout puts wiring on SA. LODICA's runs now put the same 150 fF on SA
+as on every other node and chose 220 um. At slow_cold the line then takes
+262.8 ns from CLK to DA on the extracted cell (``make clkgen-reading
+CORNER=slow_cold``) against 272.6 ns in LODICA's run. A trip point near the
+top of a slow ramp stays sensitive to such loads; a sense stage with its
+trip point near half VDD, where the ramp is twice as steep, would be the
+next step.
 
 Power-down
 ----------
