@@ -2,12 +2,12 @@ CI budget
 =========
 
 CI must end within 60 minutes on a 2-core machine. The figures below are from
-one ``.ci/run`` on a clean clone of main at commit c8d69ed, run of
+one ``.ci/run`` on a clean clone of main at commit ede49f5, run of
 2026-12-21 on this machine (8 cores) with the run held to two cores by
 ``taskset -c 0,1``. The stage times come from the stamps that ``make check``
 prints, the check times from signoff's own report, and the bench times from
 the run folders under ``build/signoff/ossa/spec`` (deck written to log last
-written). The run was green in 821 s (SIGNOFF OPEN, 207 tests passed).
+written). The run was green in 709 s (SIGNOFF OPEN, 207 tests passed).
 
 Stages
 ------
@@ -15,12 +15,12 @@ Stages
 ==================================================  ==========
 Stage                                               wall time
 ==================================================  ==========
-``make all``: gm/ID sweeps, sizing of the           69 s
+``make all``: gm/ID sweeps, sizing of the           61 s
 amplifier, the network and the clock generator
 (nine delay runs), schematics, netlists, Magic
 layouts
-``signoff run signoff/ossa.toml``                   713 s
-tcltest suites (``tests/all.tcl``)                  39 s
+``signoff run signoff/ossa.toml``                   615 s
+tcltest suites (``tests/all.tcl``)                  33 s
 ==================================================  ==========
 
 Sign-off checks
@@ -29,10 +29,10 @@ Sign-off checks
 ==========  ==========  ==============================================
 Check       wall time   what runs
 ==========  ==========  ==============================================
-drc         138 s       KLayout deck on ``ossa_amp`` and ``ossa_clkgen``
+drc         24 s        KLayout deck on ``ossa_amp`` and ``ossa_clkgen``
 lvs         5 s         Magic extraction and Netgen
-pex         7 s         rc extraction of ``ossa_amp``, c of ``ossa_clkgen``
-spec        712 s       nine bench runs, two at a time
+pex         15 s        rc extraction of ``ossa_amp``, c of ``ossa_clkgen``
+spec        614 s       nine bench runs, two at a time
 ==========  ==========  ==============================================
 
 Bench runs on the extracted netlist, one ngspice thread each:
@@ -40,9 +40,9 @@ Bench runs on the extracted netlist, one ngspice thread each:
 ============  =====  =========  ========
 Bench         tt     slow_cold  fast_hot
 ============  =====  =========  ========
-amp_ac        113 s  154 s      118 s
-amp_startup   15 s   14 s       14 s
-clkgen        252 s  243 s      255 s
+amp_ac        94 s   126 s      89 s
+amp_startup   13 s   12 s       13 s
+clkgen        219 s  215 s      216 s
 ============  =====  =========  ========
 
 The clkgen testbench simulates 18 us of the 345-device cell with a 2 ns

@@ -267,8 +267,9 @@ is 61542 um2 and passes drc, lvs and pex in ``signoff run``.
 
 The cell is extracted with wiring capacitance only (``parasitics = "c"``).
 With resistance as well, the 2761 wire resistors made the testbench 13
-times slower than on the schematic, over an hour a corner, while a wire's
-RC is a few ps against margins of 3 ns.
+times slower than on the schematic (the first 2 us at tt on an earlier
+version of the cell: 651 s against 48 s), over an hour a corner, while a
+wire's RC is a few ps against margins of 3 ns.
 
 Simulation notes
 ----------------
