@@ -534,6 +534,12 @@ test layout-magic-6 {undivided capacitor of two units stops the drawing} -body {
         [regexp {layout: XC1: piece count 1 differs from m=2 \(a MIM capacitor is drawn as one piece per unit\)} $output]
 } -result {1 0 1}
 
+test layout-magic-7 {fingers of 0.15 um, short and long, are drawn with a label for every port} -body {
+    set gds [file join $scratch build narrow.gds]
+    lassign [magic [file join $root tests cases layout_narrow layout_narrow.tcl] [list LAYOUT_GDS $gds]] code output
+    list $code [file isfile $gds] [layout::unlabelled_ports $gds layout_narrow {VDD VSS A Y Z}]
+} -result {0 1 {}}
+
 test layout-generate-1 {sizes with equal toolkit hashes get cells of their own} -body {
     set script [scratch_file hash.tcl [string map [list @cells@ [file join $root layout cells.tcl]] {
         source @cells@
