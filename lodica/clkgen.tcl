@@ -425,8 +425,9 @@ proc lodica::clkgen::drivers {design loads corner} {
 }
 
 # Delays of the RC line with its sense stage (falling edge of CG to DA), of
-# one gap stage (rising edge) and of one late stage (falling edge), in s,
-# from one transient run at a corner
+# one gap and one nest stage (rising edge) and of one late stage (falling
+# edge), in s, and the line's levels 100, 200 and 300 ns into its ramp,
+# from one transient run at a corner with WIRING on every node
 proc lodica::clkgen::stage_delays {classes corner dir {wiring 150f}} {
     set c [lodica::kit::corner $corner]
     set devices [dict create]
@@ -591,13 +592,8 @@ proc lodica::clkgen::size {design amp_sizes dir} {
 # the size dictionary; lodica schematic writes later sizes into a copy.
 proc lodica::clkgen::drawing {sizes} {
     variable ports
-    set classes {}
     set lines [list "v \{xschem version=3.4.8RC file_version=1.3\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}" \
-        "T \{ossa_clkgen: written by lodica draw clkgen from the gate list of lodica/clkgen.tcl\} -300 -200 0 0 0.4 0.4 \{\}"]
-    set order {}
-    foreach name [dict keys $sizes] {
-        lappend order $name
-    }
+        "T \{ossa_clkgen: written by lodica clkgen draw (make draw-clkgen) from the gate list of lodica/clkgen.tcl\} -300 -200 0 0 0.4 0.4 \{\}"]
     set records [Records $sizes]
     set k 0
     foreach name [dict keys $records] {

@@ -257,6 +257,20 @@ test clkgen-crossings-empty {a file of one point fails} -body {
     lodica::clkgen::crossings $path {a b} 0.6
 } -returnCodes error -match glob -result {*fewer than two points}
 
+# DRAWING
+test clkgen-drawing-current {the committed schematic is what the gate list draws from the built sizes} -body {
+    set fh [open [file join $root xschem ossa_clkgen.sch]]
+    set committed [read $fh]
+    close $fh
+    expr {[lodica::clkgen::drawing [lodica::size::read [lodica::build lodica ossa_clkgen.sizes]]] eq $committed}
+} -result 1
+
+test clkgen-drawing-foreign {a size dictionary with a device the gate list lacks fails} -body {
+    set changed $sizes
+    dict set changed MNX9 {model sg13_lv_nmos w 1 l 0.13 ng 1 m 1}
+    lodica::clkgen::drawing $changed
+} -returnCodes error -match glob -result {*MNX9 of the size dictionary is no device of the clock generator}
+
 # BENCH
 test clkgen-bench-loads {every load of the bench is at least LODICA's planned load} -body {
     set fh [open [file join $root benches clkgen.sp]]
