@@ -4,7 +4,7 @@ OSSA clock generator: phase timing, wake count and currents
 * (lodica clkgen size), rounded up to 5 fF.
 * Edges are read in the steady period that starts after 15 us, when STROBE runs at every corner.
 
-* rshunt ties every node to ground through 1 Tohm, as in the amplifier's benches
+* rshunt ties every node to ground through 1 Tohm, as in amp_startup
 .option rshunt=1e12
 
 * SUPPLIES AND INPUTS

@@ -11,7 +11,7 @@ if {$netlist eq "" || $corner eq ""} {
 set ports {clk ph1 ph2 ph3 ph4 pm strobe ph1b xdut.na xdut.da}
 
 # DECK
-# The bench as signoff runs it, with the ports written out as well
+# The bench with the corner's libraries and the cell, writing out the ports
 set fh [open [file join $lodica::root benches clkgen.sp]]
 set bench [read $fh]
 close $fh
@@ -33,6 +33,12 @@ set out [lodica::kit::run_deck $dir reading.sp $deck]
 set printed [dict create]
 foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
     dict set printed $name $value
+}
+foreach name {nonoverlap_ns nest_ph3_rise_ns nest_ph3_fall_ns nest_ph4_rise_ns nest_ph4_fall_ns
+        overhead_ns ph3_width_ns pm_margin_ns strobe_lead_ns wake_periods strobe_conversion} {
+    if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
+        error "the bench printed no number for $name (see $dir)"
+    }
 }
 
 # EDGES AT HALF VDD
@@ -66,32 +72,18 @@ foreach edge [dict get $edges clk] {
 if {$rise eq ""} {
     error "no CLK rise after 15 us in $wave"
 }
-set levels {}
-set fh [open $wave]
-set marks [list [expr {$rise + 100e-9}] [expr {$rise + 200e-9}] [expr {$rise + 300e-9}]]
-set previous {}
-while {[gets $fh line] >= 0 && [llength $marks] > 0} {
-    set fields [regexp -all -inline {\S+} $line]
-    set time [lindex $fields 0]
-    set value [lindex $fields [expr {2 * [lsearch $ports xdut.na] + 1}]]
-    if {$previous ne "" && $time >= [lindex $marks 0]} {
-        lassign $previous before old
-        set mark [lindex $marks 0]
-        lappend levels [format %.3f [expr {$old + ($value - $old) * ($mark - $before) / ($time - $before)}]]
-        set marks [lrange $marks 1 end]
-    }
-    set previous [list $time $value]
-}
-close $fh
+set levels [lmap level [lodica::clkgen::levels $wave $ports xdut.na \
+    [list [expr {$rise + 100e-9}] [expr {$rise + 200e-9}] [expr {$rise + 300e-9}]]] {format %.3f $level}]
 set da {}
 foreach edge [dict get $edges xdut.da] {
     lassign $edge sense at
     if {$sense eq "rise" && $at > $rise} {set da $at; break}
 }
-puts "line node NA at 100, 200 and 300 ns after the CLK rise at [format %.2f [expr {$rise * 1e9}]] ns: $levels"
-if {$da ne ""} {
-    puts "CLK rise to DA rise: [format %.1f [expr {($da - $rise) * 1e9}]] ns"
+if {$da eq ""} {
+    error "no DA rise after the CLK rise at $rise s in $wave"
 }
+puts "line node NA at 100, 200 and 300 ns after the CLK rise at [format %.2f [expr {$rise * 1e9}]] ns: $levels"
+puts "CLK rise to DA rise: [format %.1f [expr {($da - $rise) * 1e9}]] ns"
 puts "figures the bench printed:"
 dict for {name value} $printed {
     puts [format "  %-20s %s" $name $value]

@@ -355,7 +355,9 @@ Runs
 ----
 
 All runs used ngspice 45 with the kit's PSP models, one thread per run, on
-2026-12-20. The decks are kept outside the repository in ``/tmp/study``.
+2026-12-20. The decks were written outside the repository and are not
+committed, so these runs cannot be repeated from it yet; making the study
+repeatable is an open issue.
 Each ``amp_ac`` deck is the ``amp_ac`` testbench with the corner's library
 lines, temperature and supply in front.
 

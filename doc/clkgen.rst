@@ -223,8 +223,9 @@ the edges that its .meas lines find, with its own control-language lines.
 ``make clkgen-reading`` runs the same testbench at tt on the extracted cell
 with the ports written to a file, and reads the edges at half VDD from
 that file by linear interpolation (``lodica::clkgen::crossings``, not
-ngspice's .meas). The figures below are worked by hand from those edges
-and set against what the testbench printed in the same run.
+ngspice's .meas). The figures below are worked out from those edges by
+subtraction and comparison, written out in the table, and set against what
+the testbench printed in the same run.
 
 Edges of the steady period (ns): Phi1 rises at 15986.83 and falls at
 16471.63, Phi2 rises at 16495.84 and falls at 16972.71, Phi1 rises again at
@@ -233,7 +234,7 @@ Edges of the steady period (ns): Phi1 rises at 15986.83 and falls at
 16498.98 and next falls at 17005.49. STROBE falls at 16272.03.
 
 ==========================  ===============================  =========  ==========
-figure                      worked from the edges            by hand    testbench
+figure                      worked from the edges            result     testbench
 ==========================  ===============================  =========  ==========
 non-overlap                 smaller of 24.21 and 14.04       14.04      14.04
 Phi3 rises after Phi1       16021.53 - 15986.83              34.70      34.70

@@ -185,8 +185,8 @@ Review of the capacitor network
 
 The network of ``doc/ossa_analysis.rst`` (unit of 50 fF, CC 4.85 pF at the
 time, now 4.90 pF, CH 0.5 pF, C2 across C1 in Phi3) went to a fresh reviewer with the
-requirements and the change only. The reviewer worked each case by hand
-and with ngspice on a linear half-circuit with the change's gm and A0, a
+requirements and the change only. The reviewer worked each case in
+written calculations and with ngspice on a linear half-circuit with the change's gm and A0, a
 fold-node model fitted to amp_ac, and kit models for the switches. The real
 amplifier was not part of those runs. Rows N1 to N7 are its findings as
 reported, with our fix and what covers them.
@@ -292,8 +292,8 @@ Review of the clock generator
 
 The clock generator's plan (gate list, power-down states, wake count and
 the Phi3 window) went to a fresh reviewer with the requirements and the
-change only. The reviewer worked the cases by hand and on the amplifier's
-amp_ac figures. Rows C1 to C4 are its findings, with our fix and what
+change only. The reviewer worked the cases in written calculations from
+the plan and the amplifier's amp_ac figures; the cell was not built then. Rows C1 to C4 are its findings, with our fix and what
 covers them.
 
 .. list-table::

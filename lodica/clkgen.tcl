@@ -189,6 +189,15 @@ proc lodica::clkgen::Gate {name type nets class sizes} {
     return $devices
 }
 
+# Device record into the cell's dict, once
+proc lodica::clkgen::Add {name device record} {
+    upvar 1 $name devices
+    if {[dict exists $devices $device]} {
+        error "lodica: clock generator device $device twice"
+    }
+    dict set devices $device $record
+}
+
 # Every device of the cell: the gates, the output drivers and the clamps
 proc lodica::clkgen::devices {sizes} {
     variable gates
@@ -197,10 +206,7 @@ proc lodica::clkgen::devices {sizes} {
     set devices [dict create]
     foreach {name type nets class} $gates {
         foreach {device record} [Gate $name $type $nets $class $sizes] {
-            if {[dict exists $devices $device]} {
-                error "lodica: clock generator device $device twice"
-            }
-            dict set devices $device $record
+            Add devices $device $record
         }
     }
 
@@ -215,28 +221,28 @@ proc lodica::clkgen::devices {sizes} {
         foreach {gate out in role} [list ${pair}A ${pair}_1 $source pre ${pair}B ${pair}_2 ${pair}_1 pre \
                 ${pair}X $same ${pair}_1 final ${pair}Y $inverted ${pair}_2 final] {
             if {$out eq [dict get [list same $same inverted $inverted] $complement]} {
-                dict set devices MN${gate}1 [dict create type n pins [list $out $in ${gate}_1 VSS] class $class role final_stack_n]
-                dict set devices MN${gate}2 [dict create type n pins [list ${gate}_1 $in VSS VSS] class $class role final_stack_n]
-                dict set devices MP$gate [dict create type p pins [list $out $in VDD VDD] class $class role ${role}_p]
+                Add devices MN${gate}1 [dict create type n pins [list $out $in ${gate}_1 VSS] class $class role final_stack_n]
+                Add devices MN${gate}2 [dict create type n pins [list ${gate}_1 $in VSS VSS] class $class role final_stack_n]
+                Add devices MP$gate [dict create type p pins [list $out $in VDD VDD] class $class role ${role}_p]
                 lappend clamps $in
             } else {
-                dict set devices MN$gate [dict create type n pins [list $out $in VSS VSS] class $class role ${role}_n]
-                dict set devices MP$gate [dict create type p pins [list $out $in VDDC VDD] class $class role ${role}_p]
+                Add devices MN$gate [dict create type n pins [list $out $in VSS VSS] class $class role ${role}_n]
+                Add devices MP$gate [dict create type p pins [list $out $in VDDC VDD] class $class role ${role}_p]
                 if {$role eq "final"} {lappend clamps $out}
             }
         }
         lappend outputs $same $inverted
     }
     foreach {gate out in role} {STA ST_1 HSB pre STB ST_2 ST_1 pre STC STROBE ST_2 final} {
-        dict set devices MN$gate [dict create type n pins [list $out $in VSS VSS] class drv_STROBE role ${role}_n]
-        dict set devices MP$gate [dict create type p pins [list $out $in VDDC VDD] class drv_STROBE role ${role}_p]
+        Add devices MN$gate [dict create type n pins [list $out $in VSS VSS] class drv_STROBE role ${role}_n]
+        Add devices MP$gate [dict create type p pins [list $out $in VDDC VDD] class drv_STROBE role ${role}_p]
     }
     lappend outputs STROBE
     lappend clamps STROBE
 
     # CLAMPS, held at VSS in power-down
     foreach node $clamps {
-        dict set devices MNCL$node [dict create type n pins [list $node PD VSS VSS] class clamp role n]
+        Add devices MNCL$node [dict create type n pins [list $node PD VSS VSS] class clamp role n]
     }
     foreach port [lrange $ports 4 end] {
         if {$port ni $outputs} {
@@ -297,48 +303,6 @@ proc lodica::clkgen::subckt {classes} {
 
 # SIZING
 
-# Table row of a device at L, VDS and VGS, read from the corner's gm/ID table
-# (the bisection on gm/ID does not reach a switch's full gate drive)
-proc lodica::clkgen::TableRow {device corner l vds vgs} {
-    set path [lodica::gmid::table_path $device $corner]
-    if {![file readable $path]} {
-        error "lodica: no gm/ID table $path (run lodica gmid)"
-    }
-    set fh [open $path]
-    set header [split [gets $fh] \t]
-    set best {}
-    set distance 1e9
-    while {[gets $fh line] >= 0} {
-        set row [split $line \t]
-        if {[llength $row] != [llength $header]} {
-            close $fh
-            error "lodica: $path has a row of [llength $row] fields under [llength $header] names"
-        }
-        foreach field $row name $header {
-            if {![string is double -strict $field]} {
-                close $fh
-                error "lodica: $path has '$field' for $name, not a number"
-            }
-        }
-        lassign $row rl rvds rvgs
-        if {abs($rl - $l) > 1e-9 || abs($rvds - $vds) > 1e-9} continue
-        set d [expr {abs($rvgs - $vgs)}]
-        if {$d < $distance} {
-            set distance $d
-            set best $row
-        }
-    }
-    close $fh
-    if {$best eq "" || $distance > 0.006} {
-        error "lodica: $path has no point at L $l um, VDS $vds V, VGS $vgs V"
-    }
-    set record [dict create]
-    foreach name $header value $best {
-        dict set record $name $value
-    }
-    return $record
-}
-
 # Width in um, on the 10 nm grid, split into fingers of at most FINGER um
 proc lodica::clkgen::Width {w least finger} {
     set w [expr {max($w, $least)}]
@@ -352,10 +316,9 @@ proc lodica::clkgen::Width {w least finger} {
 proc lodica::clkgen::loads {design amp_sizes corner} {
     set plan [lodica::size::get $design clkgen]
     set vdd [dict get [lodica::kit::corner $corner] vdd]
-    set vgs [expr {round($vdd * 100) / 100.0}]
     set cgg [dict create]
     foreach {type device} {n sg13_lv_nmos p sg13_lv_pmos} {
-        dict set cgg $type [dict get [TableRow $device $corner 0.13 0.05 $vgs] cgg_w]
+        dict set cgg $type [dict get [lodica::gmid::point $device $corner 0.13 0.05 $vdd] cgg_w]
     }
     set wiring [lodica::size::positive wiring [dict get $plan wiring]]
     set result [dict create]
@@ -392,10 +355,9 @@ proc lodica::clkgen::drivers {design loads corner} {
     set edge [lodica::size::positive edge [dict get $plan edge]]
     set taper [lodica::size::positive taper [dict get $plan taper]]
     set vdd [dict get [lodica::kit::corner $corner] vdd]
-    set vgs [expr {round($vdd * 100) / 100.0}]
     set drive [dict create]
     foreach {type device} {n sg13_lv_nmos p sg13_lv_pmos} {
-        dict set drive $type [dict get [TableRow $device $corner 0.13 0.6 $vgs] id_w]
+        dict set drive $type [dict get [lodica::gmid::point $device $corner 0.13 0.6 $vdd] id_w]
     }
     set least [dict get $plan least]
     set classes [dict create]
@@ -576,7 +538,7 @@ proc lodica::clkgen::size {design amp_sizes dir} {
     set need [expr {$charged / [lodica::size::positive droop [dict get $decap droop]]}]
     set vdd [dict get [lodica::kit::corner slow_cold] vdd]
     set l [dict get $decap l]
-    set per_um [dict get [TableRow sg13_lv_nmos slow_cold $l 0.05 [expr {round($vdd * 100) / 100.0}]] cgg_w]
+    set per_um [dict get [lodica::gmid::point sg13_lv_nmos slow_cold $l 0.05 $vdd] cgg_w]
     dict set classes decap cap [dict merge [Width [expr {$need / $per_um}] 1.0 [dict get $decap finger]] [dict create l $l]]
 
     lassign [line_length $design $classes $corners $dir] classes report
@@ -719,7 +681,7 @@ proc lodica::clkgen::leakage {sizes corner} {
         }
         if {!$off} continue
         set device [dict get $entry model]
-        set row [TableRow $device $corner [dict get $entry l] 0.9 0.0]
+        set row [lodica::gmid::point $device $corner [dict get $entry l] 0.9 0.0]
         set per_um [dict get $row id_w]
         set width [expr {[dict get $entry w] * [dict get $entry m]}]
         lappend items [dict create name $name model $device w $width l [dict get $entry l] \
@@ -802,19 +764,14 @@ proc lodica::clkgen::Below {records node} {
 
 # WAVEFORM READING
 
-# Crossings of THRESHOLD in a file that ngspice's wrdata wrote for the
-# vectors NAMES (time and value pairs per line), linear between points: a
-# dict name -> list of {rise|fall seconds}
-proc lodica::clkgen::crossings {path names threshold} {
+# Points of a file that ngspice's wrdata wrote for the vectors NAMES (time
+# and value pairs per line): a list of {time {value ...}}
+proc lodica::clkgen::Wave {path names} {
     if {![file readable $path]} {
         error "lodica: no waveform file $path"
     }
     set fh [open $path]
-    set previous {}
-    set edges [dict create]
-    foreach name $names {
-        dict set edges $name {}
-    }
+    set points {}
     set number 0
     while {[gets $fh line] >= 0} {
         incr number
@@ -830,11 +787,29 @@ proc lodica::clkgen::crossings {path names threshold} {
                 error "lodica: $path line $number has '$field', not a number"
             }
         }
-        set time [lindex $fields 0]
         set values {}
         foreach {- value} $fields {
             lappend values $value
         }
+        lappend points [list [lindex $fields 0] $values]
+    }
+    close $fh
+    if {[llength $points] < 2} {
+        error "lodica: $path holds fewer than two points"
+    }
+    return $points
+}
+
+# Crossings of THRESHOLD, linear between points: a dict name -> list of
+# {rise|fall seconds}
+proc lodica::clkgen::crossings {path names threshold} {
+    set edges [dict create]
+    foreach name $names {
+        dict set edges $name {}
+    }
+    set previous {}
+    foreach point [Wave $path $names] {
+        lassign $point time values
         if {$previous ne ""} {
             lassign $previous before old
             foreach name $names a $old b $values {
@@ -844,11 +819,33 @@ proc lodica::clkgen::crossings {path names threshold} {
                 }
             }
         }
-        set previous [list $time $values]
-    }
-    close $fh
-    if {$number < 2} {
-        error "lodica: $path holds fewer than two points"
+        set previous $point
     }
     return $edges
+}
+
+# Value of vector NAME at each of TIMES, linear between points
+proc lodica::clkgen::levels {path names name times} {
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        error "lodica: $name is not among the vectors of $path"
+    }
+    set levels {}
+    set previous {}
+    foreach point [Wave $path $names] {
+        lassign $point time values
+        while {[llength $times] > 0 && $previous ne "" && $time >= [lindex $times 0]} {
+            lassign $previous before old
+            set a [lindex $old $index]
+            set b [lindex $values $index]
+            set at [lindex $times 0]
+            lappend levels [expr {$a + ($b - $a) * ($at - $before) / ($time - $before)}]
+            set times [lrange $times 1 end]
+        }
+        set previous $point
+    }
+    if {[llength $times] > 0} {
+        error "lodica: $path ends before [lindex $times 0] s"
+    }
+    return $levels
 }

@@ -443,6 +443,43 @@ proc lodica::gmid::lookup {device corner gmid l vds} {
     return $sum
 }
 
+# Figures at a grid point of L and VDS and the table's VGS nearest to VGS,
+# within half a step; for biases off the falling gm/ID branch, such as a
+# switch's full gate drive or an off device
+proc lodica::gmid::point {device corner l vds vgs} {
+    variable tables
+    variable columns
+    variable vgs_step
+    set path [load $device $corner]
+    set table $tables($path)
+    set key {}
+    foreach gl [dict get $table ls] {
+        foreach gv [dict get $table vs] {
+            if {abs($gl - $l) < 1e-9 && abs($gv - $vds) < 1e-9} {
+                set key [list $gl $gv]
+            }
+        }
+    }
+    if {$key eq ""} {
+        error "lodica::gmid: $path has no grid point at L $l um, VDS $vds V"
+    }
+    set best {}
+    foreach row [dict get $table grid $key rows] {
+        if {abs([lindex $row 0] - $vgs) <= $vgs_step / 2.0 + 1e-9} {
+            set best $row
+            break
+        }
+    }
+    if {$best eq ""} {
+        error "lodica::gmid: $path has no VGS of $vgs V at L $l um, VDS $vds V"
+    }
+    set out [dict create]
+    foreach name [lrange $columns 2 end] value $best {
+        dict set out $name $value
+    }
+    return $out
+}
+
 proc lodica::gmid::width {device corner gmid l vds id} {
     if {![string is double -strict $id] || ![Number [string trim $id]] || $id <= 0} {
         error "lodica::gmid: ID must be a positive number in A, not '$id'"

@@ -91,7 +91,7 @@ proc ::clkgentest::with_build {dir script} {
 
 test clkgen-table-missing {a corner without its table fails} -body {
     ::clkgentest::with_build [makeDirectory clkgen_empty] {
-        lodica::clkgen::TableRow sg13_lv_nmos tt 0.13 0.6 1.2
+        lodica::gmid::point sg13_lv_nmos tt 0.13 0.6 1.2
     }
 } -returnCodes error -match glob -result {*no gm/ID table*}
 
@@ -100,28 +100,32 @@ proc ::clkgentest::planted {case} {
     file mkdir [file join $dir gmid]
     file copy -force [file join $::cases $case] [file join $dir gmid sg13_lv_nmos_tt.tsv]
     ::clkgentest::with_build $dir {
-        lodica::clkgen::TableRow sg13_lv_nmos tt 0.13 0.6 1.2
+        lodica::gmid::point sg13_lv_nmos tt 0.13 0.6 1.2
     }
 }
 
 test clkgen-table-short {a table row with a field missing fails} -body {
     ::clkgentest::planted gmid_fields.tsv
-} -returnCodes error -match glob -result {*fields under*}
+} -returnCodes error -match glob -result {*fields, expected 14}
 
 test clkgen-table-garbled {a table field that is no number fails} -body {
     ::clkgentest::planted gmid_garbled.tsv
-} -returnCodes error -match glob -result {*'1.9773#4e-09' for gm, not a number}
+} -returnCodes error -match glob -result {*field '1.9773#4e-09' (gm) is not a number}
 
 test clkgen-table-off-grid {a VDS off the table's grid fails} -body {
-    lodica::clkgen::TableRow sg13_lv_nmos tt 0.13 0.55 1.2
-} -returnCodes error -match glob -result {*no point at L 0.13 um, VDS 0.55 V*}
+    lodica::gmid::point sg13_lv_nmos tt 0.13 0.55 1.2
+} -returnCodes error -match glob -result {*no grid point at L 0.13 um, VDS 0.55 V}
+
+test clkgen-table-vgs {a VGS beyond the sweep fails} -body {
+    lodica::gmid::point sg13_lv_nmos tt 0.13 0.6 1.4
+} -returnCodes error -match glob -result {*no VGS of 1.4 V at L 0.13 um, VDS 0.6 V}
 
 # LOADS AND DRIVERS
 set amp_sizes [lodica::size::read [lodica::build lodica ossa_amp.sizes]]
 
 test clkgen-load-amp {the amplifier's switches add to the planned gates} -body {
     set loads [lodica::clkgen::loads $design $amp_sizes tt]
-    set row [lodica::clkgen::TableRow sg13_lv_nmos tt 0.13 0.05 1.2]
+    set row [lodica::gmid::point sg13_lv_nmos tt 0.13 0.05 1.2]
     set expected [expr {[dict get $plan wiring] + (2.0 + 4 * 0.5) * [dict get $row cgg_w]}]
     expr {abs([dict get $loads PH3] - $expected) < 1e-18}
 } -result 1
@@ -153,10 +157,10 @@ test clkgen-driver-order {the heavier side of a pair sizes the final, in both or
         [expr {[::clkgentest::final $heavy] > 5 * [::clkgentest::final $light]}]
 } -result {1 1}
 
-test clkgen-driver-hand {the final width against a hand figure at slow_cold} -body {
-    set row [lodica::clkgen::TableRow sg13_lv_nmos slow_cold 0.13 0.6 1.08]
-    set hand [expr {2e-12 * 0.8 * 1.08 / ([dict get $row id_w] * [dict get $plan edge])}]
-    expr {abs([::clkgentest::final $heavy] - $hand) / $hand < 0.02}
+test clkgen-driver-formula {the final width against the edge formula worked from the slow_cold table} -body {
+    set row [lodica::gmid::point sg13_lv_nmos slow_cold 0.13 0.6 1.08]
+    set formula [expr {2e-12 * 0.8 * 1.08 / ([dict get $row id_w] * [dict get $plan edge])}]
+    expr {abs([::clkgentest::final $heavy] - $formula) / $formula < 0.02}
 } -result 1
 
 test clkgen-driver-missing {a missing load fails} -body {
@@ -216,8 +220,8 @@ test clkgen-leakage-items {the header and the six complement stacks stand off} -
     lsort $names
 } -result {MNPH1X2 MNPH2X2 MNPH3X2 MNPH4X2 MNPMX2 MNWAKEY2 MPHDR}
 
-test clkgen-leakage-hand {the header's share against its width times the table's off current} -body {
-    set row [lodica::clkgen::TableRow sg13_lv_pmos fast_hot 0.5 0.9 0.0]
+test clkgen-leakage-header {the header's share against its width times the table's off current} -body {
+    set row [lodica::gmid::point sg13_lv_pmos fast_hot 0.5 0.9 0.0]
     set item [lsearch -inline -index 1 [lodica::clkgen::leakage $sizes fast_hot] MPHDR]
     expr {abs([dict get $item current] - 8.0 * [dict get $row id_w]) < 1e-15}
 } -result 1
@@ -226,7 +230,7 @@ test clkgen-leakage-hand {the header's share against its width times the table's
 # a: 0, 1.0, 1.2, 0.2 V; b: 1.2, 0.8, 0.2, 1.0 V at 0 to 3 ns
 set wave [file join $cases clkgen_wave.txt]
 
-test clkgen-crossings-hand {edges at 0.6 V against a hand reading, both senses} -body {
+test clkgen-crossings-points {edges at 0.6 V against crossings worked out from the points, both senses} -body {
     set edges [lodica::clkgen::crossings $wave {a b} 0.6]
     set result {}
     foreach name {a b} {
@@ -237,6 +241,12 @@ test clkgen-crossings-hand {edges at 0.6 V against a hand reading, both senses} 
     }
     set result
 } -result {a rise 0.6000 a fall 2.6000 b fall 1.3333 b rise 2.5000}
+
+test clkgen-levels-points {levels between points against values worked out from the points, and past the end} -body {
+    set inside [lmap v [lodica::clkgen::levels $wave {a b} b {0.5e-9 2.25e-9}] {format %.4f $v}]
+    set past [catch {lodica::clkgen::levels $wave {a b} a {1e-9 3.5e-9}} message]
+    list $inside $past [string match {*ends before 3.5e-9 s} $message]
+} -result {{1.0000 0.4000} 1 1}
 
 test clkgen-crossings-fields {a line with a field missing fails} -body {
     set path [makeFile " 0 0 0 1.2\n 1e-9 1.0 1e-9\n" clkgen_short.txt]
