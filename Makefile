@@ -53,6 +53,11 @@ clkgen-reading: all
 	signoff extract signoff/ossa.toml ossa_clkgen
 	tclsh benches/clkgen_reading.tcl build/extracted/ossa_clkgen.spice $(CORNER)
 
+# Amplifier study of doc/amplifier.rst, outside CI; JOBS ngspice runs side by side
+JOBS ?= 2
+study-amplifier: build/xschem/ossa_amp.spice
+	tclsh benches/study/amplifier.tcl $(JOBS)
+
 # LAYOUT
 build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spice layout/amp.tcl layout/cells.tcl
 	mkdir -p build/layout
@@ -84,4 +89,4 @@ check:
 	@echo "stage end $$(date +%s)"
 	test ! -e build/signoff.failed
 
-.PHONY: all test signoff check draw-clkgen clkgen-reading
+.PHONY: all test signoff check draw-clkgen clkgen-reading study-amplifier

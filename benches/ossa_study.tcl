@@ -34,38 +34,8 @@ proc ratio {model simulated} {
     return [format %.3g [expr {$model / $simulated}]]
 }
 
-proc row {cells widths} {
-    set line ""
-    foreach cell $cells width $widths {
-        append line [format "%-*s  " $width $cell]
-    }
-    return [string trimright $line]
-}
-
-proc rule {widths} {
-    return [row [lmap width $widths {string repeat = $width}] $widths]
-}
-
 proc table {header rows} {
-    set widths {}
-    foreach column [lindex [list $header] 0] {
-        lappend widths [string length $column]
-    }
-    foreach cells $rows {
-        set i 0
-        foreach cell $cells {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    puts [rule $widths]
-    puts [row $header $widths]
-    puts [rule $widths]
-    foreach cells $rows {
-        puts [row $cells $widths]
-    }
-    puts [rule $widths]
-    puts ""
+    puts [lodica::table $header $rows]
 }
 
 # STATIC COMPARISON, settled amplifier (gm 10 mS)

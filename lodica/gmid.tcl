@@ -11,11 +11,6 @@ namespace eval lodica::gmid {
     variable figures {vgs id_w gm_gds cgg_w cgd_w ft}
     variable tables
     array set tables {}
-    variable runs
-    array set runs {}
-    variable pending 0
-    variable finished {}
-    variable tick 0
 }
 
 proc lodica::gmid::Device {device} {
@@ -77,58 +72,6 @@ proc lodica::gmid::Deck {device corner} {
     return [join $lines \n]\n
 }
 
-# Background ngspice, output to its log
-proc lodica::gmid::Start {key dir} {
-    variable runs
-    variable pending
-    set here [pwd]
-    cd $dir
-    try {
-        set chan [open |[list ngspice -b gmid.sp 2>@1] r]
-    } finally {
-        cd $here
-    }
-    set log [open [file join $dir gmid.log] w]
-    fconfigure $chan -blocking 0 -translation binary
-    fconfigure $log -translation binary
-    set runs($key) running
-    incr pending
-    fileevent $chan readable [list lodica::gmid::Drain $key $chan $log]
-}
-
-proc lodica::gmid::Drain {key chan log} {
-    variable runs
-    variable pending
-    variable finished
-    variable tick
-    puts -nonewline $log [read $chan]
-    if {![eof $chan]} {
-        return
-    }
-    fileevent $chan readable {}
-    fconfigure $chan -blocking 1
-    set failed [catch {close $chan} msg]
-    close $log
-    set runs($key) [expr {$failed ? "failed: $msg" : "done"}]
-    lappend finished $key
-    incr pending -1
-    incr tick
-}
-
-# Log check, as in lodica::kit::ngspice
-proc lodica::gmid::Check {device corner dir} {
-    variable runs
-    set key [list $device $corner $dir]
-    set log [file join $dir gmid.log]
-    set f [open $log]
-    set out [read $f]
-    close $f
-    if {$runs($key) ne "done"
-        || [regexp -line {^(Error|ERROR)|simulation\(s\) aborted|Fatal} $out]} {
-        error "lodica::gmid: ngspice failed for $device at $corner, see $log"
-    }
-}
-
 # Sweep file to table
 proc lodica::gmid::Write {device corner dir} {
     variable lengths
@@ -181,10 +124,6 @@ proc lodica::gmid::Write {device corner dir} {
 
 proc lodica::gmid::sweep {args} {
     variable devices
-    variable runs
-    variable pending
-    variable finished
-    variable tick
     set corners [lodica::kit::corner_names]
     set jobs 3
     foreach {opt value} $args {
@@ -205,12 +144,6 @@ proc lodica::gmid::sweep {args} {
     foreach corner $corners {
         lodica::kit::corner $corner
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "lodica: ngspice is not on PATH"
-    }
-    # same environment as lodica::kit::ngspice
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
     set queue {}
     foreach corner $corners {
         foreach device $devices {
@@ -224,37 +157,8 @@ proc lodica::gmid::sweep {args} {
             lappend queue [list $device $corner $dir]
         }
     }
-    array unset runs
-    set pending 0
-    set finished {}
-    set todo $queue
-    set written [dict create]
-    set errors {}
-    while {[llength $todo] || $pending > 0 || [llength $finished]} {
-        while {[llength $todo] && $pending < $jobs} {
-            lassign [lindex $todo 0] device corner dir
-            set todo [lrange $todo 1 end]
-            Start [list $device $corner $dir] $dir
-        }
-        if {![llength $finished]} {
-            vwait [namespace current]::tick
-        }
-        # tables written while other runs go on
-        set ready $finished
-        set finished {}
-        foreach job $ready {
-            lassign $job device corner dir
-            if {[catch {Check $device $corner $dir; Write $device $corner $dir} msg]} {
-                lappend errors $msg
-            } else {
-                dict set written $job $msg
-            }
-        }
-    }
-    if {[llength $errors]} {
-        error [join $errors \n]
-    }
-    return [lmap job $queue {dict get $written $job}]
+    lodica::kit::batch $jobs [lmap job $queue {list [lindex $job 2] gmid.sp}]
+    return [lmap job $queue {Write {*}$job}]
 }
 
 proc lodica::gmid::Number {text} {

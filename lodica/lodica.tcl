@@ -17,6 +17,31 @@ proc lodica::build {args} {
     return [file join $base {*}$args]
 }
 
+# reStructuredText simple table, one list of cells a row
+proc lodica::table {header rows} {
+    set widths [lmap column $header {string length $column}]
+    foreach cells $rows {
+        if {[llength $cells] != [llength $header]} {
+            error "lodica::table: row '$cells' has [llength $cells] cells, the header [llength $header]"
+        }
+        set i 0
+        foreach cell $cells {
+            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
+            incr i
+        }
+    }
+    set rule [lmap width $widths {string repeat = $width}]
+    set lines {}
+    foreach cells [list $rule $header $rule {*}$rows $rule] {
+        set line ""
+        foreach cell $cells width $widths {
+            append line [format "%-*s  " $width $cell]
+        }
+        lappend lines [string trimright $line]
+    }
+    return [join $lines \n]\n
+}
+
 foreach part {kit gmid size schematic ossa network simulate clkgen} {
     source [file join $lodica::home $part.tcl]
 }

@@ -25,6 +25,31 @@ test kit-3 {corner library lines} -body {
     lodica::kit::libraries slow_cold
 } -match glob -result {*mos_ss*res_wcs*cap_wcs*.temp -40}
 
+# Two decks side by side, the second one broken: both logs are read, the second fails
+test kit-batch-1 {a failed deck in a batch fails naming it, the good one runs} -setup {
+    foreach {name text} {
+        good "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"current = \$&i(v1)\"\n.endc\n.end\n"
+        bad "* bad\nV1 a 0 1\nR1 a 0 nokit_value\n.control\nop\n.endc\n.end\n"
+    } {
+        set dir [lodica::kit::run_folder [file join $scratch batch_$name]]
+        set fh [open [file join $dir run.sp] w]
+        puts -nonewline $fh $text
+        close $fh
+    }
+} -body {
+    set code [catch {lodica::kit::batch 2 [list [list $scratch/batch_good run.sp] \
+        [list $scratch/batch_bad run.sp]]} message]
+    set fh [open $scratch/batch_good/run.log]
+    set log [read $fh]
+    close $fh
+    list $code [string match *batch_bad/run.sp* $message] [string match *batch_good* $message] \
+        [regexp -line {^current = } $log]
+} -result {1 1 0 1}
+
+test kit-batch-2 {a job count of zero fails} -body {
+    lodica::kit::batch 0 {}
+} -returnCodes error -match glob -result {*jobs must be a positive integer*}
+
 # SCHEMATIC
 test schematic-1 {sizes land on their instances} -body {
     set out [lodica::schematic::write_sizes $small $good [file join $scratch a.sch]]

@@ -12,6 +12,7 @@ The first block is the OSSA capacitance-to-voltage converter of a duty-cycled ME
 | `make check` | the test command: `make`, then `signoff run signoff/ossa.toml`, then the tcltest suites (`tests/all.tcl`) |
 | `make draw-clkgen` | redraws `xschem/ossa_clkgen.sch` from the clock generator's gate list in `lodica/clkgen.tcl`, after a change of the gates |
 | `make clkgen-reading` | runs the clkgen bench at tt on the extracted clock generator and reads its edges from the written waveform (`doc/clkgen.rst`); not part of `make check` |
+| `make study-amplifier` | runs the amplifier study of `doc/amplifier.rst` (the folded cascode against the telescopic rival in `benches/study/`, the TG, VOCM and input-length sweeps and the input capacitance) on the schematic netlists and prints its tables; `JOBS` (default 2) runs go side by side; not part of `make check` |
 
 After `make`, `tclsh lodica/lodica clkgen size` prints the clock generator's loads, line delays and leakage sum, `tclsh lodica/lodica predict ossa --corner tt` prints LODICA's predicted gain error of the held output at a corner, and `tclsh lodica/lodica budget ossa` the budget of `doc/ossa_analysis.rst` at every corner.
 
@@ -38,7 +39,7 @@ Sign-off is `signoff run signoff/ossa.toml`. Its last line is the verdict, and o
 | `designs/` | the specifications LODICA sizes from |
 | `xschem/` | schematics, with the sizes written in by LODICA |
 | `layout/` | Magic scripts that draw each cell |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks; `study/` holds the amplifier study and its telescopic rival |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/`, `faults/`, `misses` (listed misses) |
 | `doc/` | design notes |
