@@ -86,6 +86,16 @@ test study-get-1 {a figure the run did not print fails} -setup {
     study::Get {folded tt {}} pm_hold_deg
 } -returnCodes error -match glob -result {*printed no pm_hold_deg}
 
+# Ci 150 fF, C_A 4 pF, CC 4.9 pF, input 1081 fF: CC series input 0.8856 pF,
+# 0.15/5.0356 = 0.029788, times 4.9/5.981 = 0.81926, gives 0.024404
+test study-beta-1 {conversion feedback factor against a worked figure} -body {
+    format %.5f [study::Beta 1081]
+} -result 0.02440
+
+test study-bench-cap-1 {a capacitor the bench does not set fails} -body {
+    study::BenchCap nokit
+} -returnCodes error -match glob -result {*no nokit=*}
+
 test study-main-1 {a job count of zero fails} -body {
     study::Main 0
 } -returnCodes error -match glob -result {usage:*}

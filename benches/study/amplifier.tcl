@@ -223,6 +223,29 @@ proc study::InputPair {} {
     return [list $w $l $ng]
 }
 
+# Bench capacitor in farads from amp_ac's .param line (150f, 4.9p)
+proc study::BenchCap {name} {
+    variable root
+    set f [open [file join $root benches amp_ac.sp]]
+    set text [read $f]
+    close $f
+    if {![regexp -line "^\\.param .*\\m$name=(\[0-9.\]+)(\[fp\])(\\s|\$)" $text -> value unit]} {
+        error "study: no $name=<number>f or p on a .param line of benches/amp_ac.sp"
+    }
+    return [expr {$value * ($unit eq "p" ? 1e-12 : 1e-15)}]
+}
+
+# Feedback factor of the conversion loop, Ci onto A (C_A), CC from A onto an input
+# capacitance CIN in fF: Ci/(Ci + C_A + CC series CIN) times CC/(CC + CIN)
+proc study::Beta {cin} {
+    set cin [expr {$cin * 1e-15}]
+    set ci [BenchCap ci]
+    set ca [BenchCap ca]
+    set cc [BenchCap cc]
+    set series [expr {$cc * $cin / ($cc + $cin)}]
+    return [expr {$ci / ($ci + $ca + $series) * $cc / ($cc + $cin)}]
+}
+
 # MAIN
 proc study::Main {argv} {
     if {[llength $argv] > 1 || ([llength $argv] && (![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1))} {
@@ -384,6 +407,9 @@ proc study::Main {argv} {
         {Cgg + gain x Cgd, 10 kHz gain (fF)} %.0f {$cgg + $fold_lf * $cgd}
         {cascode gm/gds} %.1f {$cas_gain}
         {A0 over cascode gm/gds} %.1f {pow(10, $a0 / 20) / $cas_gain}
+        {conversion feedback factor, estimate} %.4f {[study::Beta $cgg + (1 + $ratio) * $cgd]}
+        {conversion feedback factor, 10 kHz value} %.4f {[study::Beta $cin_lf]}
+        {A0 x feedback factor, 10 kHz value} %.1f {pow(10, $a0 / 20) * [study::Beta $cin_lf]}
     } {
         set row [list $label]
         foreach column $columns {
