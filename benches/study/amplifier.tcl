@@ -407,7 +407,7 @@ proc study::Main {argv} {
         {Cgg + gain x Cgd, 10 kHz gain (fF)} %.0f {$cgg + $fold_lf * $cgd}
         {cascode gm/gds} %.1f {$cas_gain}
         {A0 over cascode gm/gds} %.1f {pow(10, $a0 / 20) / $cas_gain}
-        {conversion feedback factor, estimate} %.4f {[study::Beta $cgg + (1 + $ratio) * $cgd]}
+        {conversion feedback factor, estimate} %.4f {[study::Beta [expr {$cgg + (1 + $ratio) * $cgd}]]}
         {conversion feedback factor, 10 kHz value} %.4f {[study::Beta $cin_lf]}
         {A0 x feedback factor, 10 kHz value} %.1f {pow(10, $a0 / 20) * [study::Beta $cin_lf]}
     } {
