@@ -58,27 +58,27 @@ PH3, PH3B, PH4, PH4B        CMFB phases and their complements
 ==========================  ===========================================
 
 Results on the extracted (rc) netlist, from ``amp_ac`` in ``signoff run
-signoff/ossa.toml`` (run of 2026-12-20 with the CMFB capacitors in units and
-CH and CC of the size dictionary, VOCM 0.55 V, VCMI 0.15 V, NMOS B switch
-4/0.13 um):
+signoff/ossa.toml`` (``.ci/run`` on a clean clone of commit bf60a2c,
+2026-12-21, CH and CC of the size dictionary, VOCM 0.55 V, VCMI 0.15 V,
+NMOS B switch 4/0.13 um):
 
 =============================================  ======  =========  ========
 Figure                                         tt      slow_cold  fast_hot
 =============================================  ======  =========  ========
-current (uA), limit 56 at tt, 78 at fast_hot   46.3    26.9       71.5
-A0 at VOCM (dB), limit 50                      56.6    59.9       54.1
-A0 at VOCM +/-0.16 V (dB), limit 50            56.4    59.7       52.2
-open-loop UGF, 1 pF load (MHz)                 33.6    28.3       39.6
+current (uA), limit 56 at tt, 78 at fast_hot   46.4    27.0       71.7
+A0 at VOCM (dB), limit 50                      56.6    59.9       54.0
+A0 at VOCM +/-0.16 V (dB), limit 50            56.3    59.6       52.1
+open-loop UGF, 1 pF load (MHz)                 33.6    28.2       39.7
 hold-loop PM (deg), limit 60                   88.2    90.3       88.6
-hold-loop crossover (MHz)                      4.11    3.47       4.85
-conversion-loop PM (deg), limit 60             92.7    92.7       93.8
-conversion-loop crossover (MHz)                1.23    0.99       1.45
-input capacitance at 10 kHz (fF)               1142    1225       1047
-input capacitance at 10 MHz (fF)               404     432        410
+hold-loop crossover (MHz)                      4.12    3.47       4.86
+conversion-loop PM (deg), limit 60             92.7    92.8       93.8
+conversion-loop crossover (MHz)                1.24    0.99       1.45
+input capacitance at 10 kHz (fF)               1141    1222       1046
+input capacitance at 10 MHz (fF)               405     434        410
 =============================================  ======  =========  ========
 
 Both loops use CH of 0.5 pF, CC of 4.9 pF and Ci of 150 fF from the size
-dictionary, with C_A of 4 pF in Phi2. The earlier run with CH of 1 pF and CC
+dictionary, with C_A of 4 pF in Phi2. An earlier run with CH of 1 pF and CC
 of 2.75 pF gave hold-loop margins of 83.7 to 84.1 degrees at 7.7 to
 10.7 MHz.
 
@@ -100,172 +100,194 @@ cold.
 Topology comparison
 -------------------
 
-The comparison and the input-length sweep below were run on an earlier
-sizing of the same folded cascode (input pair 100/0.5 um, XR1 120 um, XMN3
-8/1 um, start-up pull-down gated by NB1), whose current was 50.8, 45.9 and
-55.2 uA. The ranking does not depend on those sizes, and the figures are
-kept as they were measured.
+The folded cascode was chosen against a telescopic cascode. Every table from
+here to the end of the input capacitance section is printed by ``make
+study-amplifier`` (``benches/study/amplifier.tcl``), which writes each deck
+from ``benches/amp_ac.sp`` and the schematic netlists into
+``build/study/amplifier/`` and runs them at the corners of the kit (tt
+mos_tt/typ at 27 C and 1.2 V, slow_cold mos_ss/wcs at -40 C and 1.08 V,
+fast_hot mos_ff/bcs at 85 C and 1.32 V). The figures below come from the run
+at commit 3a5b349 on 2026-12-21 (a clean clone, ngspice 45, one thread a
+run). The folded cascode is the schematic of the size dictionary, so its
+figures differ from the extracted ones above mainly in the UGF and the
+crossovers, which the wiring capacitance lowers.
+
+The first study, on 2026-12-20, ran on an earlier sizing of the folded
+cascode (input pair 100/0.5 um, XR1 120 um, XMN3 8/1 um, CH 1 pF and CC
+2.75 pF in the loops) from decks that were not kept. The figures below
+replace its figures. Where the two differ by more than the rounding, this
+note says so.
 
 Telescopic rival
 ~~~~~~~~~~~~~~~~
 
-The rival is a telescopic cascode with an NMOS input pair, B at 0.6 V and a
-transmission-gate B switch. It has the same ports, the same SC-CMFB, the same
-constant-gm bias (XR1 kept at 120/0.5 um) and a start-up branch whose
-pull-down (XMN11, 8/2 um) matches the bias diode, so it switches off once
-the bias runs (ST at 23 to 25 mV).
+The rival (``benches/study/ossa_amp_telescopic.spice``) is a telescopic
+cascode with an NMOS input pair, B at 0.6 V and a transmission-gate B switch.
+It has the same ports, the same SC-CMFB and the same constant-gm bias with
+XR1 at 120/0.5 um. The start-up pull-down XMN11 (8/2 um) is gated by NB1.
+The deck was drawn again from the device table of the first study, with the
+tail and the loads in fingers of their mirror references (2 um and 1 um), so
+that the ratios hold in weak inversion.
 
 ================  ==========  ========================================
 Device            W / L       Role
 ================  ==========  ========================================
 XMN1, XMN2        12 / 1      input pair
-XMN0              76 / 2      tail, gate NB1
+XMN0              76 / 2      tail, 38 units of XMN5, gate NB1
 XMN3, XMN4        64 / 2      NMOS cascodes, gate VCN
 XMP3, XMP4        16 / 0.5    PMOS cascodes, gate VCP
-XMP5, XMP6        19 / 1      loads, gate VCMFB
+XMP5, XMP6        19 / 1      loads, 19 units of XMP12, gate VCMFB
 XMN7              0.5 / 4     diode from VCN to TAIL, so VCN tracks the input Vgs
 XMP11             0.5 / 12    VCP diode
 XMN9, XMP12       2/2, 1/1    VBREF replica
 ================  ==========  ========================================
 
-Every NMOS that sets the output resistance is cascoded. The tail mirror was
-sized to use the fast_hot current limit, because the bias current of this
-cell spreads 2.7 to 1 between fast_hot and slow_cold. A shorter XR1 would
-raise gm at slow_cold but push fast_hot past 78 uA.
+Every NMOS that sets the output resistance is cascoded. The tail was sized
+to use the fast_hot current limit, because the bias current spreads 2.7 to 1
+between fast_hot and slow_cold. A shorter XR1 would raise gm at slow_cold
+but push fast_hot past 78 uA.
 
-The TG was sized at slow_cold in the hold loop. Its on-resistance depends
-strongly on the B level, because at slow_cold the NMOS half barely conducts
-and the PMOS half sets the resistance. The 2/4 um TG measures 17.1 kOhm at
-0.6 V and 48.7 kOhm at 0.55 V (ss, -40 C, 1.08 V, deck ``tg_ron.sp``, run of
-2026-12-20).
+In the hold loop the TG's resistance depends strongly on the B level. At
+slow_cold the NMOS half barely conducts and the PMOS half sets the
+resistance. The 2/4 um TG measures 16.9 kOhm at 0.6 V and 48.5 kOhm at
+0.55 V (slow_cold, 1 mV across the switch).
 
-=======================  ======================  ===================
-TG NMOS / PMOS W (um)    hold-loop PM (deg)      crossover (MHz)
-=======================  ======================  ===================
-0.5 / 1                  50.4                    6.83
-1 / 2                    64.1                    8.15
-2 / 4                    74.4                    8.77
-4 / 8                    80.7                    8.97
-2 / 4, B at 0.55 V       58.8                    7.49
-=======================  ======================  ===================
+=======================  ==================  ===============
+TG NMOS / PMOS W (um)    hold-loop PM (deg)  crossover (MHz)
+=======================  ==================  ===============
+0.5 / 1                  69.8                3.85
+1 / 2                    80.0                4.11
+2 / 4                    85.4                4.20
+4 / 8                    88.2                4.21
+2 / 4, B at 0.55 V       76.5                3.93
+=======================  ==================  ===============
 
-Run: amp_ac with the B switch replaced by a TG (L 0.13 um) and VCMI 0.6 V,
-decks ``amp_ac_tg_<size>_slow_cold.sp`` (the 2/4 row is
-``amp_ac_telescopic_slow_cold.sp``), slow_cold, schematic netlist, run of
-2026-12-20.
+Run: ``make study-amplifier`` at commit 3a5b349, telescopic rival with VCMI
+0.6 V, slow_cold, schematic netlist.
 
-We use the 2/4 um TG. It leaves 14 degrees of margin at slow_cold with B at
-0.6 V, whereas the same TG at 0.55 V misses the 60 degree limit.
+We keep the 2/4 um TG. With the loops of the size dictionary (CH 0.5 pF, CC
+4.9 pF) the hold loop crosses over at about 4.2 MHz instead of 8.8 MHz, so
+the TG costs less phase than in the first study. There the 2/4 um TG left
+74.4 degrees at 0.6 V and 58.8 degrees at 0.55 V, which missed the 60
+degree limit. Now every size meets the limit, but the smallest TG leaves 18
+degrees less than the largest, and the 2/4 um TG loses 9 degrees when B
+drops by 50 mV.
 
 Side by side
 ~~~~~~~~~~~~
 
-=========================================  =====  =====  =====  =====  =====  =====
-Figure                                     folded               telescopic
------------------------------------------  -------------------  -------------------
-corner                                     tt     ss     ff     tt     ss     ff
-=========================================  =====  =====  =====  =====  =====  =====
-current (uA)                               50.8   45.9   55.2   47.8   27.5   73.4
-A0 at VOCM (dB)                            55.9   57.8   54.0   52.3   55.4   34.1
-A0 at VOCM +/-0.16 V (dB)                  55.6   57.0   53.6   30.7   52.3   17.7
-open-loop UGF (MHz)                        44.3   52.4   40.6   38.9   33.3   34.2
-hold-loop PM (deg)                         86.5   87.3   86.4   83.6   74.4   90.4
-conversion-loop PM (deg)                   93.8   93.5   94.7   93.6   92.9   127.5
-conversion-loop crossover (MHz)            1.53   1.75   1.40   1.55   1.29   1.03
-input capacitance at 10 kHz (fF)           1126   1182   1043   182    175    197
-input capacitance at 10 MHz (fF)           371    364    387    83     76     90
-=========================================  =====  =====  =====  =====  =====  =====
+=================================  ======  ======  ======  ======  ======  ======
+Figure                             folded                  telescopic
+---------------------------------  ----------------------  ----------------------
+corner                             tt      ss      ff      tt      ss      ff
+=================================  ======  ======  ======  ======  ======  ======
+current (uA)                       46.8    27.2    72.3    47.4    27.3    72.8
+A0 at VOCM (dB)                    56.6    59.9    54.1    50.4    55.6    31.0
+A0 at VOCM +/-0.16 V (dB)          56.4    59.6    52.2    27.9    45.3    16.1
+open-loop UGF (MHz)                41.4    34.6    48.9    38.4    33.9    30.6
+hold-loop PM (deg)                 89.1    90.1    89.4    89.0    85.4    107.2
+hold-loop crossover (MHz)          5.16    4.22    6.11    4.86    4.20    3.27
+conversion-loop PM (deg)           92.9    92.3    94.0    94.6    93.0    148.1
+conversion-loop crossover (MHz)    1.50    1.20    1.76    1.54    1.31    0.61
+input capacitance at 10 kHz (fF)   1081    1159    1003    198     189     210
+input capacitance at 10 MHz (fF)   389     414     398     83      77      91
+=================================  ======  ======  ======  ======  ======  ======
 
-Runs: amp_ac, decks ``amp_ac_folded_<corner>.sp`` and
-``amp_ac_telescopic_<corner>.sp`` (TG 2/4 um, VCMI 0.6 V, VOCM 0.55 V),
-schematic netlists, run of 2026-12-20. The telescopic decks carry
-``.option rshunt=1e12`` because the operating point did not converge at
-slow_cold without it. Where a deck converged both ways (tt and fast_hot of
-an earlier telescopic netlist that differed only in XMN9, and the 0.13 um
-folded variant at slow_cold) the figures agree to four digits.
+Run: ``make study-amplifier`` at commit 3a5b349, schematic netlists,
+telescopic with the 2/4 um TG and VCMI 0.6 V. Both decks carry the
+bench's ``.option rshunt=1e10``. The first study used 1 Tohm for the
+telescopic, whose slow_cold operating point did not converge without it.
 
-The telescopic fails on headroom, not on sizing. With B at 0.6 V the drain of
-the NMOS input cannot go below B - Vth, and Vth is near 0.2 V at fast_hot.
-The operating points at VOCM show how much room is left for the output.
+The two cells now draw the same current within 1.5 %. Against the first study
+the telescopic reads 2 to 3 dB lower in A0 at tt and fast_hot, and its
+margins are higher because the loops now carry CC of 4.9 pF. The folded
+figures moved with its sizing (A0 0.1 to 2.1 dB higher, input capacitance
+4 % lower at tt).
 
-==========================================  =====  =====  =====
-Telescopic, outputs at VOCM 0.55 V          tt     ss     ff
-==========================================  =====  =====  =====
-TAIL node (V)                               0.228  0.183  0.263
-XMN1 Vds (V)                                0.171  0.130  0.209
-XMN1 Vdsat (V)                              0.146  0.107  0.186
-XMN3 Vds (V)                                0.151  0.236  0.078
-XMN3 Vdsat (V)                              0.124  0.093  0.160
-lowest saturated output (V)                 0.498  0.383  0.609
-==========================================  =====  =====  =====
+The telescopic fails on headroom, not on sizing. With B at 0.6 V the drain
+of the NMOS input cannot go below B - Vth, and Vth is near 0.2 V at
+fast_hot. The operating point at VOCM shows how much room is left for the
+output.
 
-Run: operating point of the open-loop instance, decks
-``op_telescopic_<corner>.sp``, schematic netlist, run of 2026-12-20. The
-lowest saturated output is TAIL + Vdsat(XMN1) + Vdsat(XMN3).
+===========================  =====  =====  =====
+Figure                       tt     ss     ff
+===========================  =====  =====  =====
+TAIL node (V)                0.246  0.203  0.279
+XMN1 Vds (V)                 0.184  0.144  0.212
+XMN1 Vdsat (V)               0.146  0.107  0.186
+XMN3 Vds (V)                 0.121  0.203  0.061
+XMN3 Vdsat (V)               0.125  0.093  0.165
+lowest saturated output (V)  0.517  0.403  0.630
+===========================  =====  =====  =====
 
-The low edge of the range is 0.39 V, so the range is lost at tt and
-fast_hot, and at fast_hot the cascode is in triode even at VOCM. Moving VOCM
-up does not rescue it, since slow_cold then runs out of room on the PMOS
-side.
+Run: ``make study-amplifier`` at commit 3a5b349, operating point of the
+open-loop copy of the telescopic with its outputs at VOCM 0.55 V, schematic
+netlist. The lowest saturated output is TAIL + Vdsat(XMN1) + Vdsat(XMN3).
+Vdsat is the model's own output (PSP ``vdss``), and it lies within 1.3 times
+of 2 ID/gm at tt (test study-vdsat-1).
+
+The low edge of the range is 0.39 V, so the range is lost at every corner,
+by 13 mV at slow_cold and by 0.24 V at fast_hot. At fast_hot and at tt the
+cascode is in triode even at VOCM. The first study put the lowest saturated
+output at 0.383 V at slow_cold, just inside the range. The redrawn rival
+sits 16 to 20 mV higher on TAIL. Moving VOCM up does not rescue it, since
+slow_cold then runs out of room on the PMOS side.
 
 ==========  ================  ================  ================
 VOCM (V)    tt A0 / edge      ss A0 / edge      ff A0 / edge
 ==========  ================  ================  ================
-0.55        52.3 / 30.7       55.4 / 52.3       34.1 / 17.7
-0.60        52.8 / 38.3       55.6 / 53.9       42.4 / 24.7
-0.65        52.8 / 43.8       55.6 / 48.9       48.8 / 31.0
-0.70        52.0 / 43.7       55.3 / 42.7       48.0 / 35.9
+0.55        50.4 / 27.9       55.6 / 45.3       31.0 / 16.1
+0.60        53.1 / 34.8       55.7 / 53.5       38.1 / 22.9
+0.65        53.1 / 40.5       55.7 / 49.0       46.1 / 29.4
+0.70        52.2 / 43.1       55.4 / 42.7       47.9 / 33.9
 ==========  ================  ================  ================
 
-Run: amp_ac with the TG bench and VOCM changed, decks
-``amp_ac_telescopic_vocm<value>_<corner>.sp``, schematic netlist, run of
-2026-12-20. All figures in dB.
+Run: ``make study-amplifier`` at commit 3a5b349, telescopic with VCMI
+0.6 V and VOCM changed, schematic netlist. All figures in dB.
 
 Pick
 ~~~~
 
 The numbers favour the folded cascode, and it stays the chosen design. It
-holds A0 above 50 dB over the full +/-0.16 V range at every corner with more
-than 26 degrees of margin in both loops and about 23 uA of current headroom
-at fast_hot. The telescopic has a five to six times lower input capacitance
-and draws less at slow_cold, but with B at 0.6 V it cannot reach the 0.39 V
-output at tt or fast_hot, and none of the VOCM values tried (0.55 V to 0.70
-V) brings every corner above 50 dB. It also needs a TG at B whose resistance
-at slow_cold eats into the hold-loop margin, which the folded cascode avoids
-by running B at 0.15 V.
+holds A0 above 50 dB over the full +/-0.16 V range at every corner, and
+both loops keep more than 29 degrees above the 60 degree limit, for the same
+current. The
+telescopic has a five times lower input capacitance, but with B at 0.6 V it
+cannot reach the 0.39 V output at any corner, and none of the VOCM values
+tried (0.55 V to 0.70 V) brings every corner above 50 dB. At fast_hot its
+A0 stays under 48 dB even at VOCM. It also needs a TG at B whose resistance
+at slow_cold depends on the B level, which the folded cascode avoids by
+running B at 0.15 V.
 
 Input-pair length
 -----------------
 
 A0 of the folded cascode against the length of XMP1 and XMP2, with W scaled
-to keep W/L at 200 and 10 fingers.
+to keep W/L at 180 and 18 fingers.
 
 =========  =========  ========  =========  ========  =================
 L (um)     W (um)     tt (dB)   ss (dB)    ff (dB)   Cin 10 kHz, tt (fF)
 =========  =========  ========  =========  ========  =================
-0.5        100        55.9      57.8       54.0      1126
-0.35       70         55.3      57.2       53.3      699
-0.25       50         54.4      56.3       52.4      435
-0.18       36         52.9      54.7       50.9      259
-0.13       26         50.2      51.9       48.4      140
+0.5        90         56.6      59.9       54.1      1081
+0.35       63         56.0      59.3       53.3      669
+0.25       45         55.0      58.2       52.3      413
+0.18       32.4       53.4      56.5       50.8      244
+0.13       23.4       50.6      53.3       48.3      129
 =========  =========  ========  =========  ========  =================
 
-Run: amp_ac, decks ``amp_ac_folded_L<length>_<corner>.sp``, schematic
-netlist, run of 2026-12-20. The slow_cold deck at 0.13 um failed its first
-operating point, and the figure is taken from
-``amp_ac_folded_L0.13_rshunt_slow_cold.sp`` (with ``.option rshunt=1e12``),
-which gives the same AC result.
+Run: ``make study-amplifier`` at commit 3a5b349, schematic netlist. Every
+deck converged with the bench's own options. In the first study (W/L 200,
+10 fingers) the slow_cold deck at 0.13 um needed 1 Tohm of rshunt.
 
-No legal length brings A0 under 25 dB. The lowest value is 48.4 dB at
+No legal length brings A0 under 25 dB. The lowest value is 48.3 dB at
 0.13 um and fast_hot, because the output resistance is set by the two
 cascodes and the input pair only adds its own output conductance at the fold
 node. A fault that needs A0 under 25 dB cannot be planted through the input
 length.
 
-Note that the input capacitance falls eight times between 0.5 um and
-0.13 um while A0 drops by less than 6 dB. At 0.25 um it is 435 fF for
-1.5 dB less gain. Noise and offset of the shorter pair were not part of this
-study.
+Note that the input capacitance falls 8.4 times between 0.5 um and 0.13 um
+while A0 drops by 6 dB at tt. At 0.25 um it is 413 fF for 1.6 dB less gain.
+Noise and offset of the shorter pair were not part of this study.
 
 Input capacitance
 -----------------
@@ -274,50 +296,55 @@ The usual estimate of the input capacitance is Cgg + (1 + gm_in/gm_cas) Cgd,
 with gm_in/gm_cas as the gain to the fold node. We took Cgg and Cgd of the
 input device from the operating point (PSP [cgg] plus [cgsol] and [cgdol],
 and [cgd] plus [cgdol]) and the gain from input to fold node from the same
-AC run.
+AC run, on the conversion-loop copy of ``amp_ac``.
 
-===========================================  =====  =====  =====  ==========
-Figure                                       folded               telescopic
--------------------------------------------  -------------------  ----------
-corner                                       tt     ss     ff     tt
-===========================================  =====  =====  =====  ==========
-Cgg with overlaps (fF)                       277.6  279.0  280.8  79.5
-Cgd with overlap (fF)                        39.6   38.8   40.9   6.4
-gm_in / gm_cas                               3.08   2.77   3.55   0.72
-estimate (fF)                                439    425    467    91
-measured at 10 MHz (fF)                      371    364    387    83
-measured at 10 kHz (fF)                      1126   1182   1043   182
-fold-node gain at 10 MHz                     2.36   2.20   2.61   0.62
-fold-node gain at 10 kHz                     21.6   23.5   18.8   16.1
-Cgg + gain x Cgd, 10 MHz gain (fF)           371    364    388    83
-Cgg + gain x Cgd, 10 kHz gain (fF)           1132   1189   1053   182
-===========================================  =====  =====  =====  ==========
+========================================  ======  ======  ======  ==========
+Figure                                    folded                  telescopic
+----------------------------------------  ----------------------  ----------
+corner                                    tt      ss      ff      tt
+========================================  ======  ======  ======  ==========
+Cgg with overlaps (fF)                    255.0   237.5   274.2   79.6
+Cgd with overlap (fF)                     35.3    34.3    37.0    6.8
+gm_in / gm_cas                            5.26    7.27    4.72    0.73
+estimate (fF)                             476     521     486     91
+measured at 10 MHz (fF)                   389     414     398     83
+measured at 10 kHz (fF)                   1081    1159    1003    198
+fold-node gain at 10 MHz                  3.80    5.16    3.36    0.63
+fold-node gain at 10 kHz                  23.6    27.4    19.9    17.5
+Cgg + gain x Cgd, 10 MHz gain (fF)        389     415     398     84
+Cgg + gain x Cgd, 10 kHz gain (fF)        1088    1178    1009    198
+cascode gm/gds                            24.6    30.6    21.8    16.1
+A0 over cascode gm/gds                    27.6    32.3    23.2    20.4
+conversion feedback factor, estimate      0.0298  0.0293  0.0297  0.0347
+conversion feedback factor, 10 kHz value  0.0244  0.0238  0.0250  0.0332
+A0 x feedback factor, 10 kHz value        16.6    23.6    12.6    10.9
+========================================  ======  ======  ======  ==========
 
-Run: amp_ac with extra prints of the conversion-loop instance, decks
-``amp_ac_cin_folded_<corner>.sp`` and ``amp_ac_cin_telescopic_tt.sp``,
-schematic netlist, run of 2026-12-20.
+Run: ``make study-amplifier`` at commit 3a5b349, schematic netlists. The
+feedback factor is Ci / (Ci + C_A + CC in series with Cin) times
+CC / (CC + Cin) with the bench's Ci of 150 fF, C_A of 4 pF and CC of
+4.9 pF. It is computed from these capacitor values, not simulated.
 
 We draw three conclusions.
 
 * The Miller form Cgg + k Cgd with the measured fold-node gain k matches the
-  testbench within 1 % at both frequencies. Cgd is almost all overlap, since
+  testbench within 2 % at both frequencies. Cgd is almost all overlap, since
   the intrinsic [cgd] is near zero in saturation, so [cgd] alone would drop
   the Miller term.
 * The gain gm_in/gm_cas only holds near crossover, where the output is held
-  by the load capacitance. Even there the estimate reads 18 % high at tt,
-  partly because (1 + k) counts Cgd twice once Cgg already contains it.
+  by the load capacitance. Even there the estimate reads 22 % high at tt,
+  partly because (1 + k) counts Cgd twice once Cgg already contains it. The
+  ratio is 5.3 at tt with the present cascode (XMN3 4/1 um), against 3.1 in
+  the first study with XMN3 at 8/1 um.
 * Near settling the fold node follows the output through the cascode. Its
-  gain is of the order of A0 over gm/gds of XMN3 (626 / 25 = 25 at tt
-  against 21.6 measured). The input capacitance is then 1.1 pF, 2.6 times
-  the estimate.
+  gain is of the order of A0 over gm/gds of XMN3 (27.6 at tt against 23.6
+  measured). The input capacitance is then 1.08 pF, 2.3 times the estimate.
 
-With the conversion network of the testbench (Ci 150 fF, C_A 4 pF, CC
-2.75 pF) the feedback factor is 0.0286 with the estimate at tt and 0.0215
-with the 10 kHz value (0.0211 at slow_cold). That is just under the 0.022
-assumed as the lower end for the conversion loop, and the DC loop gain
-A0 beta at tt falls from 17.9 to 13.4. The sizing should use the settling
-figure. These feedback factors are computed from the capacitor values, not
-simulated.
+With the 10 kHz value the feedback factor of the conversion loop is 0.0244
+at tt and 0.0238 at slow_cold. Both stay above the 0.022 assumed as the lower
+end for the conversion loop, and the DC loop gain A0 beta is 16.6 at tt. In
+the first study, with CC of 2.75 pF, the 10 kHz value gave 0.0215 at tt,
+just under that end. The sizing should still use the settling figure.
 
 Open points
 -----------
@@ -354,17 +381,11 @@ Open points
 Runs
 ----
 
-All runs used ngspice 45 with the kit's PSP models, one thread per run, on
-2026-12-20. The decks were written outside the repository and are not
-committed, so these runs cannot be repeated from it yet; making the study
-repeatable is an open issue.
-Each ``amp_ac`` deck is the ``amp_ac`` testbench with the corner's library
+The sign-off figures come from ``signoff run signoff/ossa.toml`` (``make
+check``), which runs ``benches/amp_ac.sp`` and ``benches/amp_startup.sp`` on
+the extracted netlist at each corner. The study's figures come from ``make
+study-amplifier`` after ``make``, which writes every deck into
+``build/study/amplifier/`` and prints the tables with the commit it ran at.
+It runs two decks side by side unless ``JOBS`` says otherwise, and takes
+about a minute with four. Each deck is ``amp_ac`` with the corner's library
 lines, temperature and supply in front.
-
-==========  =======  ===  ====
-Corner      MOS      RC   Conditions
-==========  =======  ===  ====
-tt          mos_tt   typ  27 C, 1.2 V
-slow_cold   mos_ss   wcs  -40 C, 1.08 V
-fast_hot    mos_ff   bcs  85 C, 1.32 V
-==========  =======  ===  ====
