@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 LIB = $(wildcard lodica/*.tcl)
 
 all: build/layout/ossa_amp.gds build/xschem/ossa_amp.spice build/lodica/ossa.sizes \
-	build/layout/ossa_clkgen.gds build/xschem/ossa_clkgen.spice
+	build/layout/ossa_clkgen.gds build/xschem/ossa_clkgen.spice build/xschem/ossa.spice
 
 # GM/ID TABLES
 build/gmid/done: $(LIB)
@@ -20,12 +20,17 @@ build/gmid/done: $(LIB)
 build/lodica/ossa_amp.sizes: build/gmid/done designs/ossa.tcl $(LIB)
 	$(LODICA) size ossa
 
-# the network is sized in the same run
-build/lodica/ossa.sizes: build/lodica/ossa_amp.sizes
+# the network and the top cell's new cells are sized in the same run
+TOP_CELLS = ossa_references ossa_switches ossa_loop
+build/lodica/ossa.sizes $(TOP_CELLS:%=build/lodica/%.sizes): build/lodica/ossa_amp.sizes
 	test -s $@
 
-build/xschem/ossa_amp.sch: build/lodica/ossa_amp.sizes xschem/ossa_amp.sch
+build/xschem/ossa_amp.sch: build/lodica/ossa_amp.sizes xschem/ossa_amp.sch \
+		$(TOP_CELLS:%=xschem/%.sch) xschem/ossa.sch
 	$(LODICA) schematic ossa
+
+$(TOP_CELLS:%=build/xschem/%.sch) build/xschem/ossa.sch: build/xschem/ossa_amp.sch
+	test -s $@
 
 build/xschem/ossa_amp.spice: build/xschem/ossa_amp.sch
 	$(XSCHEM) -o build/xschem -N ossa_amp.spice build/xschem/ossa_amp.sch
@@ -42,6 +47,24 @@ build/xschem/ossa_clkgen.spice: build/xschem/ossa_clkgen.sch
 	$(XSCHEM) -o build/xschem -N ossa_clkgen.spice build/xschem/ossa_clkgen.sch
 	grep -q '^\.subckt ossa_clkgen' $@
 
+# TOP CELL
+# xschem takes a sub-cell's schematic from the folder of its symbol, so the
+# symbols sit beside the sized schematics
+SUBCELLS = ossa_amp ossa_clkgen $(TOP_CELLS)
+build/xschem/%.sym: xschem/%.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+build/xschem/ossa.spice: build/xschem/ossa.sch $(SUBCELLS:%=build/xschem/%.sch) $(SUBCELLS:%=build/xschem/%.sym)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem $(XSCHEM) -o build/xschem -N ossa.spice build/xschem/ossa.sch
+	for cell in ossa $(SUBCELLS); do grep -q "^\.subckt $$cell " $@ || { echo "no $$cell in $@"; exit 1; }; done
+	! grep -q 'IS MISSING' $@
+
+# The committed schematics of the new cells and every symbol are drawn by
+# LODICA; redraw them after a change of lodica/top.tcl
+draw-top: build/lodica/ossa.sizes
+	$(LODICA) top draw
+
 # The committed schematic is drawn from the gate list; redraw it after a
 # change of the gates, then size it with make
 draw-clkgen: build/lodica/ossa_clkgen.sizes
@@ -57,6 +80,10 @@ clkgen-reading: all
 JOBS ?= 2
 study-amplifier: build/xschem/ossa_amp.spice
 	tclsh benches/study/amplifier.tcl $(JOBS)
+
+# Two transfer runs of doc/ossa.rst, outside CI
+transfer-variants: build/xschem/ossa.spice
+	tclsh benches/study/transfer_variants.tcl $(JOBS)
 
 # LAYOUT
 build/layout/ossa_amp.gds: build/lodica/ossa_amp.sizes build/xschem/ossa_amp.spice layout/amp.tcl layout/cells.tcl
@@ -89,4 +116,4 @@ check:
 	@echo "stage end $$(date +%s)"
 	test ! -e build/signoff.failed
 
-.PHONY: all test signoff check draw-clkgen clkgen-reading study-amplifier
+.PHONY: all test signoff check draw-clkgen draw-top clkgen-reading study-amplifier transfer-variants

@@ -5,9 +5,9 @@ OSSA amplifier: open-loop gain, loop margins, input capacitance and current
 * differential, with the returned ratios combined in the control block.
 
 .param vocm=0.55 vcmi=0.15 swing=0.16
-* CH, CC and Ci of the size dictionary (build/lodica/ossa.sizes), ten, 98 and
+* CH, CC and Ci of the size dictionary (build/lodica/ossa.sizes), eight, 98 and
 * three units of 50 fF
-.param ch_hold=0.5p ch_convert=0.5p cc=4.9p ci=150f ca=4p cload=0.2p cload_ol=1p
+.param ch_hold=0.4p ch_convert=0.4p cc=4.9p ci=150f ca=4p cload=0.2p cload_ol=1p
 .param vbx={2*vcmi-vocm}
 
 * SUPPLIES AND PHASES

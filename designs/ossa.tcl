@@ -38,7 +38,8 @@ dict set design unit {w 5.72 l 5.72}
 
 # CAPACITOR NETWORK, in units
 dict set design network cc_ratio 8
-dict set design network ch_units {10 20}
+dict set design network ch_units {6 20}
+dict set design network recovery_budget 0.004   ;# worst recovery error, slow_cold and 4 pF (review T2)
 
 # CMFB, in units
 
@@ -92,4 +93,76 @@ dict set design clkgen stages {
     sense {n {w 0.3 l 0.13} p {w 0.5 l 0.13}}
     line  {n {w 0.5 l 0.13} p {w 0.5 l 0.13} r {w 0.5 l 400} cap {w 32 l 4 ng 8}}
     clamp {n {w 0.3 l 0.13}}
+}
+
+# SWITCHES
+# Each switch of the top cell: type (n or tg, a TG's PMOS twice the NMOS), the
+# level it passes (V), the capacitors it drives (names of the network's size
+# dictionary, both sides' total where the net is shared) plus a fixed part, and
+# the time constant it must reach at slow_cold. Widths at L 0.13 um, at least
+# the least width.
+dict set design switches least {n 0.3 p 0.6}
+dict set design switches injection_mv 2   ;# common-mode step on the held node
+dict set design switches list {
+    a_reset   {type n  level 0    caps {CKP CCP CIP} fixed 4.9e-12  tau 40e-9}
+    b_hold    {type n  level 0.15 caps {CHP}         fixed 0        tau 4e-9}
+    b_convert {type n  level 0.15 caps {CHP}         fixed 0        tau 40e-9}
+    ci_out    {type tg level 0.55 caps {CIP}         fixed 0        tau 13e-9}
+    ci_reset  {type tg level 0.55 caps {CIP}         fixed 0        tau 40e-9}
+    out_wake  {type tg level 0.55 caps {CHP CIP}     fixed 0.3e-12  tau 100e-9}
+    pd_clamp  {type n  level 0    caps {CHP}         fixed 0        tau 1e-6}
+    pm_high   {type tg level 0.6  caps {}            fixed 1.9e-12  tau 10e-9}
+    pm_low    {type n  level 0    caps {}            fixed 1.9e-12  tau 10e-9}
+    k_high    {type tg level 0.6  caps {CKP CKN}     fixed 0        tau 10e-9}
+    k_low     {type n  level 0.15 caps {CKP CKN}     fixed 0        tau 10e-9}
+}
+
+# REFERENCES
+# Divider behind a PMOS header, taps as fractions of VDD; each tap's decap
+# holds its Thevenin time constant at TAU
+dict set design references {
+    vocm 0.55 vcmi 0.15 current 1.5e-6 width 0.5 tau 0.2e-6
+    header {w 2 l 0.5}
+}
+
+# INPUT COMMON-MODE LOOP
+# Integrator on an amplifier with PMOS inputs at VSS level: sampling capacitors
+# on A in Phi4, reset in Phi3, so K's Phi2 level VK2 moves by -2 Cs/Cf times
+# VA,cm each period. For the wake count the amplifier follows VSS and Cf's far
+# plate sits on VCMI, so VK2 starts at VCMI. Capacitors in units.
+dict set design loop {
+    vk2 {0.12 0.28}
+    sample 4 feedback 2 miller 4
+    devices {
+        MPH  {model sg13_lv_pmos pins {VDDL PD VDD VDD} w 2 l 0.5 ng 1 m 1}
+        MKGA {model sg13_lv_nmos pins {KH PMT VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MKGB {model sg13_lv_nmos pins {KH PD VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MKGC {model sg13_lv_pmos pins {KG1 PD VDD VDD} w 1 l 0.5 ng 1 m 1}
+        MKGD {model sg13_lv_pmos pins {KH PMT KG1 VDD} w 1 l 0.5 ng 1 m 1}
+        MKIP {model sg13_lv_pmos pins {KHB KH VDD VDD} w 1 l 0.13 ng 1 m 1}
+        MKIA {model sg13_lv_nmos pins {KHB KH KG2 VSS} w 0.5 l 0.13 ng 1 m 1}
+        MKIB {model sg13_lv_nmos pins {KG2 KH VSS VSS} w 0.5 l 0.13 ng 1 m 1}
+        MKD  {model sg13_lv_nmos pins {K PD VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MPB  {model sg13_lv_pmos pins {PB PB VDDL VDD} w 1 l 2 ng 1 m 1}
+        RB   {model rppd pins {PB VSS VSS} w 0.5 l 1500 b 0 m 1}
+        MPT  {model sg13_lv_pmos pins {TL PB VDDL VDD} w 2 l 2 ng 1 m 1}
+        MP1  {model sg13_lv_pmos pins {D1 X TL TL} w 4 l 1 ng 1 m 1}
+        MP2  {model sg13_lv_pmos pins {D2 VSS TL TL} w 4 l 1 ng 1 m 1}
+        MN1  {model sg13_lv_nmos pins {D1 D1 VSS VSS} w 1 l 2 ng 1 m 1}
+        MN2  {model sg13_lv_nmos pins {D2 D1 VSS VSS} w 1 l 2 ng 1 m 1}
+        MN3  {model sg13_lv_nmos pins {VK2 D2 VSS VSS} w 4 l 0.5 ng 1 m 1}
+        MP3  {model sg13_lv_pmos pins {VK2 PB VDDL VDD} w 2 l 2 ng 1 m 1}
+        MND  {model sg13_lv_nmos pins {D2 PD VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MFR  {model sg13_lv_nmos pins {FR WAKEB VK2 VSS} w 1 l 0.13 ng 1 m 1}
+        MFP  {model sg13_lv_nmos pins {FR WAKE VCMI VSS} w 0.3 l 0.13 ng 1 m 1}
+        MFU  {model sg13_lv_nmos pins {X WAKE VK2 VSS} w 0.3 l 0.13 ng 1 m 1}
+        MSAP {model sg13_lv_nmos pins {SP PH4 AP VSS} w 0.3 l 0.13 ng 1 m 1}
+        MSAN {model sg13_lv_nmos pins {SN PH4 AN VSS} w 0.3 l 0.13 ng 1 m 1}
+        MSXP {model sg13_lv_nmos pins {SXP PH4 X VSS} w 0.3 l 0.13 ng 1 m 1}
+        MSXN {model sg13_lv_nmos pins {SXN PH4 X VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRAP {model sg13_lv_nmos pins {SP PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRAN {model sg13_lv_nmos pins {SN PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRXP {model sg13_lv_nmos pins {SXP PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRXN {model sg13_lv_nmos pins {SXN PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+    }
 }

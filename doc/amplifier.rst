@@ -78,9 +78,11 @@ input capacitance at 10 MHz (fF)               405     434        410
 =============================================  ======  =========  ========
 
 Both loops use CH of 0.5 pF, CC of 4.9 pF and Ci of 150 fF from the size
-dictionary, with C_A of 4 pF in Phi2. An earlier run with CH of 1 pF and CC
-of 2.75 pF gave hold-loop margins of 83.7 to 84.1 degrees at 7.7 to
-10.7 MHz.
+dictionary of that commit, with C_A of 4 pF in Phi2. An earlier run with CH
+of 1 pF and CC of 2.75 pF gave hold-loop margins of 83.7 to 84.1 degrees at
+7.7 to 10.7 MHz. LODICA has since taken CH down to 0.4 pF
+(``doc/ossa_analysis.rst``) and ``benches/amp_ac.sp`` follows it; this
+table has not been run again with it.
 
 Power-down and start-up on the extracted netlist (``amp_startup`` in the
 same sign-off run):

@@ -55,3 +55,29 @@ time. The behavioural OSSA bench takes about 0.2 s a run. Most of the
 amp_ac time is its operating point: it holds six copies of the extracted
 cell, and the nodesets and the 10 Gohm shunts of the testbench are what keep
 Newton's iteration from falling back to the slow transient operating point.
+
+Transfer bench on the schematic
+-------------------------------
+
+The transfer bench simulates 74.3 us of the whole block (481 device and
+sub-cell lines in its schematic netlist) on the schematic of ``ossa``,
+with 20 fF node shunts, second-order Gear and a 2 ns step limit
+(``doc/ossa.rst``). Each run below was one ``signoff sim signoff/ossa.toml
+transfer --corner CORNER --schematic`` on a core of its own, on this
+machine:
+
+==========  =============================================
+Corner      wall time
+==========  =============================================
+tt          31 min
+slow_cold   31 min
+fast_hot    5 min, then "timestep too small" at 13.2 us
+==========  =============================================
+
+The plan allows 4 minutes a run. With two runs at a time beside the nine
+cell runs above, the transfer runs add about 34 minutes to the sign-off
+stage, so a CI run comes to about 47 minutes, against 60. A fast_hot run
+that reached its end would add another 26 minutes and overrun, so the bench
+must get faster before that corner runs through: the step limit and the
+reltol of 3e-4 are the first things to lift once the Schmitt trigger
+simulates (review P7), and the last two dC steps are needed by no row.

@@ -28,8 +28,10 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - serious
      - An input common-mode loop sets the Phi2 level of K so that VA,cm
        stays within 2 mV of VSS. Benches print VA,cm.
-     - Not covered yet: the loop and the transfer and pcrr benches are not
-       built (``lodica:cell:ossa_references``).
+     - The input common-mode loop of ``ossa_loop`` trims K's Phi2 level each
+       period (``doc/ossa.rst``). The transfer bench prints VA,cm at the end
+       of Phi2 on the schematic of ``ossa`` (ossa_va_cm row, three corners).
+       The pcrr bench is not built yet.
    * - R2
      - The held output carries the holding error Vo/(1+A0). At A0 = 200 it
        reads -0.53 % where the end of Phi2 reads -0.02 %. A prediction from
@@ -107,8 +109,9 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - Reset state at VOCM with Phi3/Phi4 running during the wake count.
      - The clock generator holds Phi1 and runs Phi3 and Phi4 for eight
        periods after PD falls (clk_wake_count row at three corners,
-       ``doc/clkgen.rst``). The wake_time row waits for the top cell and the
-       transfer bench (``ossa:spec:wake_time``).
+       ``doc/clkgen.rst``), and the top cell holds the outputs at VOCM
+       meanwhile. The transfer bench measures the wake on the schematic of
+       ``ossa`` (wake_time row, ``doc/ossa.rst``).
    * - R11
      - The fold node has a gain of 2.5 to 3.7, so the input capacitance is
        330 to 370 fF, not Cgg.
@@ -144,8 +147,10 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - The clock generator has the STROBE port: high within Phi3 of each
        conversion period once the count has released four held outputs,
        and falling before Phi3 (clk_strobe_start and clk_strobe_lead rows).
-       The top cell's port table and the transfer bench with the switched
-       load are not built yet (``lodica:review:strobe``).
+       The top cell's port table (``doc/ossa.rst``) states the CLK polarity
+       and the largest switched load, and the transfer bench switches its
+       0.2 pF loads with STROBE and reads at STROBE's fall. The run with the
+       loads switched by CLK is ``make transfer-variants``.
    * - S2
      - The predicted_error row takes A0 and gm from the extracted netlist it
        predicts. Tables that say 56 dB for an amplifier that has 46 dB would
@@ -158,8 +163,10 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - ``lodica predict ossa`` takes A0, gm and the input capacitance from
        the corner's tables, the unit current and R2 from an ngspice run of
        the bias core with the sized resistors, and the capacitors from the
-       size dictionaries. VA,cm and the coupling are inputs. The row stays
-       open until the transfer bench passes the extracted parasitics in
+       size dictionaries. VA,cm and the coupling are inputs. The transfer
+       bench's post script (``benches/transfer_post.tcl``) passes in only
+       VA,cm from LODICA's own loop model, none from the run (tests
+       top-transfer-*). The extracted parasitics wait for the top layout
        (``lodica:review:prediction_inputs``).
 
 Findings of the amplifier work
@@ -215,8 +222,11 @@ reported, with our fix and what covers them.
      - The clock generator ends Phi3 166 to 230 ns before Phi1 on the
        extracted cell (clk_nest_ph3_fall, ``doc/clkgen.rst``): five
        hold-loop time constants at slow_cold and fast_hot, 4.78 at tt
-       (``lodica:clkgen:window``). The transfer bench that shows the charge
-       settled is not built yet (``lodica:review:phi3_end``).
+       (``lodica:clkgen:window``), counted with the time constants of CH of
+       10 units; CH is now 8 units (``doc/ossa_analysis.rst``). The transfer
+       bench reads the held output at STROBE's fall, after C2's switches
+       have acted; a run that isolates their charge is not made yet
+       (``lodica:review:phi3_end``).
    * - N2
      - LODICA's recovery residue is low: 0.37 % at slow_cold and 4 pF
        against 0.63 % in the reviewer's model, which adds the output and
@@ -241,7 +251,10 @@ reported, with our fix and what covers them.
      - K is driven from the references between a Phi1 level of about
        0.8 V and a Phi2 level that the loop trims over 0.08 to 0.3 V,
        so it never needs VREF. Otherwise Ccomp grows to 21 units.
-     - Not covered yet (``lodica:cell:ossa_references``).
+     - K runs between VREF in Phi1 and a loop-set VK2 in Phi2 with Ccomp of
+       27 units, so VK2 lies at 0.154 to 0.234 V over the cap corners
+       (``lodica::size::ccomp_units``, tests top-ccomp-*). The transfer
+       bench prints VK2 (ossa_vk2_range row).
    * - N4
      - A prediction that adds VA,cm at the loop's 2 mV bound reads about
        2 times the simulated error when the loop holds 0.2 mV.
@@ -259,8 +272,8 @@ reported, with our fix and what covers them.
        plan and the clock generator issue state. The CMFB node may also be
        precharged to VBREF during power-down.
      - The clock generator runs Phi3 and Phi4 through the eight periods of
-       the wake count (clk_wake_count row). The wake_time row waits for the
-       top cell (``ossa:spec:wake_time``).
+       the wake count (clk_wake_count row), and the transfer bench measures
+       the wake of the whole block on its schematic (wake_time row).
    * - N6
      - 262 units (CC at 97 units, the count the reviewer had), about 360
        with dummies and spacers, take 19000 to 37000 um2 depending on the
@@ -335,8 +348,11 @@ covers them.
      - moderate
      - The references cell must sample the loop during the wake count as
        well, or its settling must fit in the wake_time row.
-     - Not covered yet: the references and the top cell are not built
-       (``lodica:review:wake_loop``).
+     - The loop cannot sample during the wake count, since A is held at
+       VSS. Instead its integrator is preset so that VK2 starts from VCMI
+       when the count ends, and the transfer bench measures the wake with
+       the loop settling in it (wake_time and ossa_va_cm rows,
+       ``doc/ossa.rst``).
    * - C4
      - Td is fixed, so the phase lengths follow CLK's duty cycle. The
        reviewer found that a duty error of about 3 % uses up the room that
@@ -350,3 +366,104 @@ The reviewer also asked that STROBE fall before Phi3 and carry no runt
 pulse, and that the lines discharge through an NMOS rather than the
 resistor. The late stages on the line outputs give the first (clk_strobe_lead
 row), and the lines were drawn with the NMOS.
+
+Review of the top cell
+----------------------
+
+The top cell as first drawn (switch network, references, input common-mode
+loop, Ccomp of 27 units against the plan's 24) went to a fresh reviewer with
+the requirements and the change. The reviewer ran the transfer bench on the
+schematic of ``ossa`` at the three corners (with 0.5 and 4 pF of input
+parasitic at slow_cold and fast_hot), a reduced bench of the loop, a DC
+sweep of the loop's amplifier and a 40-sample mismatch operating point at
+tt. Every transfer run stopped with "timestep too small" between 15 and
+71 us (P7), so the figures come from the waveforms up to the stop. Rows P1
+to P7 are its findings; none is fixed yet, and each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The loop holds VA,cm at its amplifier's input offset, not at VSS.
+       The PMOS pair has its gates at VSS and only 55 to 83 mV of Vsd, its
+       gain is 76 to 357 and its systematic offset -28, -7.1 and -1.7 mV
+       (fast_hot, tt, slow_cold), with 3.5 mV of mismatch at one sigma.
+       VA,cm reads -25.4 and -21.1 mV at fast_hot (0.5 and 4 pF) and
+       -4.0 mV at tt; the gain error is 4.9 % and 3.6 % at fast_hot.
+     - serious
+     - Put the loop's reference input and the sampling capacitors' reset
+       on a level where the pair saturates (VCMI), match the first stage's
+       drain levels, and size the pair or compensate its offset for under
+       1 mV at three sigma. A mismatch transfer run at fast_hot must print
+       VA,cm.
+     - Not fixed (``lodica:review:loop_offset``).
+   * - P2
+     - In Phi2 K is driven only by the integrator's 2 uA output stage, so
+       it no longer steps on PM's edge (case T4): VA,cm peaks at +259 and
+       +307 mV (slow_cold, fast_hot, 0.5 pF), B rises to 0.36 to 0.40 V,
+       and VA,cm at the end of Phi2 depends on the parasitic.
+     - serious
+     - Step most of Ccomp (about 16 units) from VREF to VSS through a
+       driver matched to PM's, and let the loop drive only a trim part
+       (about 8 units), which cuts its charge per edge from 1.1 pC to under
+       0.25 pC. This changes the plan's K levels and needs its own review.
+     - Not fixed (``lodica:review:k_drive``).
+   * - P3
+     - During the wake count the outputs, shorted to VOCM, pull the 200 kOhm
+       divider tap: VOCM reads 0.57 to 0.63 V at slow_cold, 0.71 to 0.75 V
+       at tt and 0.97 V at fast_hot, and the CMFB samples the pulled level.
+       The output common mode starts the conversions 0.15 to 0.4 V high.
+     - serious
+     - Reset the outputs from a low-impedance VOCM (a buffer, or a stiff
+       divider used only for the wake), with VCMI off that path.
+     - Not fixed (``lodica:review:wake_vocm``).
+   * - P4
+     - The 0.2 pF load, reset to VSS while STROBE is low, is not settled
+       when STROBE falls at slow_cold: the reading is 0.26 % low with the
+       nominal pads and 0.3 to 0.4 % at 4 pF.
+     - moderate
+     - Give the hold loop with the load a time constant of about 45 ns at
+       slow_cold, or state the load's precharge level in the port table.
+     - Not fixed (``lodica:review:strobe_settling``).
+   * - P5
+     - K's and PM's low and high switches overlap at the edges (make before
+       break), about 0.1 pC a period from the netlist; not simulated
+       separately.
+     - moderate
+     - Gate each low-side switch from a signal that changes only after the
+       opposite switch is off.
+     - Not fixed (``lodica:review:driver_overlap``).
+   * - P6
+     - At fast_hot about 0.7 nA leaks into the integrator's summing node,
+       about -1.7 mV of VA,cm.
+     - minor
+     - A T-switch for the preset switch, or a larger Cs.
+     - Not fixed (``lodica:review:loop_leakage``).
+   * - P7
+     - The transfer bench stops with "timestep too small" at a Schmitt
+       trigger's edge in the clock generator's schematic. One Schmitt
+       trigger of the cell on an RC ramp stops alone at 23.2 us at
+       slow_cold (``benches/study/schmitt_timestep.sp``); without its NMOS
+       feedback device, or with 10 fF on every node, it runs 2000 edges.
+       The whole cell alone, with 10 fF on every node, still stops at
+       15.3 us at slow_cold over a 74 us run.
+     - moderate
+     - Change the Schmitt trigger so that its schematic simulates, or find
+       the model's fault; until then the bench runs with node shunts and
+       second-order Gear (``doc/ossa.rst``).
+     - ``lodica:review:schmitt_timestep``.
+
+Cases that the reviewer found fine: the loop's error shrinks by 0.3 to 0.55
+a period without overshoot at every corner and parasitic, the preset leaves
+VK2 at 0.161 to 0.184 V at the end of the wake count, the VK2 arithmetic of
+the 27 units holds, A is within 0.22 mV of VSS at the end of Phi1, the
+amplifier's tail keeps about 0.3 V with B at 0.35 V, the static references
+are 0.493, 0.548 and 0.602 V (VOCM) and 0.135, 0.149 and 0.164 V (VCMI),
+and the loop and references draw 27 nA in power-down at fast_hot.

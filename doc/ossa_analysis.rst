@@ -14,9 +14,9 @@ amplifier's ``ossa_amp.sizes``.
 Capacitor (per side)       Units  Value at tt   Chosen by
 =========================  =====  ============  ==========================================
 Ci (CIP, CIN)              3      150 fF        ci_nom of the specification
-CH (CHP, CHN)              10     500 fF        least recovery residue, 10 to 20 units
+CH (CHP, CHN)              8      400 fF        largest count within the recovery budget
 CC (CCP, CCN)              98     4.90 pF       CC at least 8 Cin at every corner
-Ccomp (CKP, CKN)           18     900 fF        the sensor's 905 fF rest capacitance
+Ccomp (CKP, CKN)           27     1.35 pF       VK2 inside 0.12 to 0.28 V at every corner
 C1 of the CMFB             2      100 fF        design
 C2 of the CMFB             1      50 fF         design
 =========================  =====  ============  ==========================================
@@ -28,22 +28,31 @@ smallest, so CC has 98 units and is 8.01 Cin there and 8.94 Cin at tt.
 
 CH trades the recovery step against the settling in Phi2. The step
 Ci/(Ci + C1 + CH) falls as CH grows, but the time constant grows with it, and
-with 450 ns of settling the residue wins. The product is least at the lower
-end of the plan's range at every corner, so LODICA takes 10 units. The
-worst corner is slow_cold with 4 pF of parasitic (0.44 % at 10 units against
-1.20 % at 20). CH also keeps the holding condition, CH at least ten times
-CC/A0 (48 to 82 fF).
+with 450 ns of settling the residue wins, so the worst recovery error (slow_cold
+with 4 pF of parasitic) rises with CH over the whole scan of 6 to 20 units:
+0.21 % at 6, 0.38 % at 8, 0.47 % at 9 and 0.57 % at 10 units. LODICA takes
+the largest count whose worst recovery error stays within the budget of
+0.4 % (review T2), since a larger CH gives the hold loop a larger feedback
+factor CH/(CH + CC + Cin). That is 8 units. CH also keeps the holding
+condition, CH at least ten times CC/A0 (48 to 82 fF). The input current
+stays where the amplifier's sizing put it: at fast_hot the amplifier draws
+71.7 uA against its 78 uA row, and 9 % more gm would need about 9 % more
+current there. CC stays at the CC rule.
 
-Ccomp cancels the sensor's common-mode charge when K steps by
-VR C_rest/Ccomp, 0.603 V with the tt value. The MIM spread then leaves
-VA,cm at -11.0 mV at slow_cold and +11.7 mV at fast_hot (nominal parasitic),
-which the input common-mode loop must remove.
+Ccomp cancels the sensor's common-mode charge when K steps from VREF down to
+VK2 = VREF - VR C_rest/Ccomp. The input common-mode loop sets VK2, so the
+MIM spread no longer matters for VA,cm as long as VK2 stays inside the
+loop's range. LODICA takes the count whose VK2 over the cap corners sits
+nearest the middle of 0.12 to 0.28 V: 27 units, VK2 of 0.154 V at fast_hot,
+0.198 V at tt and 0.234 V at slow_cold (``lodica::size::ccomp_units``).
+Without the loop, K stepped for the tt value leaves VA,cm at -10.0 mV at
+slow_cold and +10.7 mV at fast_hot (nominal parasitic).
 
 We connect C2 across C1 in Phi3, inside Phi1, and refresh it in Phi4, the
 order that section IV B of the reference recommends, so C2 takes no part in
 the recovery step (eq. 27 rather than eq. 26). The amplifier's pins PH4 and
 PH4B (C2 across C1) are therefore driven by the clock generator's Phi3, and
-PH3 and PH3B by Phi4. The top cell must wire them so.
+PH3 and PH3B by Phi4, as the top cell ``ossa`` wires them (``doc/ossa.rst``).
 
 The circuit's own recursion
 ---------------------------
@@ -185,15 +194,16 @@ Budget at three corners
 -----------------------
 
 ``lodica budget ossa`` recomputes the plan's budget rows from the size
-dictionaries and the tables of each corner (run of 2026-12-20, tables of
-the same build). A0, gm and the input capacitance come from the tables at
-the drain levels that the bias gives. The unit current and R2 come from an
-ngspice run of the bias core with the sized R1 and R2. The phase-2 settling
-time is 450 ns. The gain error total adds the holding error, the
-finite-gain term, the recovery residue and VA,cm at the input loop's bound
-of 2 mV. The active current adds the VREF current of the sensor
-(2 C_rest VR fclk, 1.1 uA) and 9 uA for the references, the input loop and
-the clocks at the plan's figures, since those cells are not built yet.
+dictionaries and the tables of each corner (run of 2026-12-21, CH of 8 and
+Ccomp of 27 units, tables of the same build). A0, gm and the input
+capacitance come from the tables at the drain levels that the bias gives.
+The unit current and R2 come from an ngspice run of the bias core with the
+sized R1 and R2. The phase-2 settling time is 450 ns. The gain error total
+adds the holding error, the finite-gain term, the recovery residue and VA,cm
+at the input loop's bound of 2 mV. The active current adds the VREF current
+of the sensor (2 C_rest VR fclk, 1.1 uA) and 9 uA for the references, the
+input loop and the clocks at the plan's figures; the transfer bench measures
+the whole block (``doc/ossa.rst``).
 
 ===============================================  ===============  ===============  ===============
 Figure                                           tt               slow_cold        fast_hot
@@ -202,33 +212,35 @@ A0 (dB)                                          57.3             61.0          
 input gm per side (uS)                           364              311              425
 input capacitance (fF)                           548              622              552
 CC over input capacitance                        8.94             8.64             8.01
-feedback factor, nominal / 4 pF                  0.0289 / 0.0209  0.0306 / 0.0223  0.0264 / 0.0190
-tau (ns), nominal / 4 pF                         71 / 98          86 / 118         60 / 84
-recovery step (%)                                19.5             19.5             19.5
-settling residue (%), nominal / 4 pF             0.174 / 1.02     0.539 / 2.22     0.055 / 0.46
-recovery step times residue (%), nominal / 4 pF  0.034 / 0.200    0.105 / 0.436    0.011 / 0.090
+feedback factor, nominal / 4 pF                  0.0264 / 0.0196  0.0277 / 0.0208  0.0242 / 0.0178
+tau (ns), nominal / 4 pF                         67 / 91          82 / 110         57 / 77
+recovery step (%)                                22.6             22.5             22.6
+settling residue (%), nominal / 4 pF             0.125 / 0.71     0.421 / 1.68     0.035 / 0.29
+recovery step times residue (%), nominal / 4 pF  0.028 / 0.161    0.095 / 0.380    0.008 / 0.066
 holding error, eq. 22 (%)                        0.136            0.089            0.185
-finite-gain term (%)                             0.006            0.003            0.013
+finite-gain term (%)                             0.007            0.003            0.014
 VA,cm term at the loop's 2 mV (%)                0.33             0.33             0.33
-VA,cm without the input loop (mV)                0.0              -11.0            11.7
-gain error total, nominal (%)                    0.51             0.53             0.54
-gain error total, 4 pF (%)                       0.68             0.86             0.63
-parasitic shift, 0.5 to 4 pF (%)                 0.20             0.43             0.10
+VA,cm without the input loop (mV)                0.0              -10.0            10.7
+gain error total, nominal (%)                    0.50             0.52             0.54
+gain error total, 4 pF (%)                       0.64             0.81             0.60
+parasitic shift, 0.5 to 4 pF (%)                 0.17             0.38             0.08
 amplifier current (uA)                           44.7             25.9             69.3
 active current with VREF and planned cells (uA)  54.8             36.0             79.4
 ===============================================  ===============  ===============  ===============
 
 No row of the specification is missed by the recomputed budget: the gain
-error stays under 2 % (0.86 % at worst), the parasitic shift under 1 %
-(0.43 %) and the active current under 120 uA (79.4 uA). Against the plan's
+error stays under 2 % (0.81 % at worst), the parasitic shift under 1 %
+(0.38 %) and the active current under 120 uA (79.4 uA). Against the plan's
 own figures:
 
 * CC is 4.90 pF, not 2.5 to 3 pF, because the input capacitance of the
   tables is 548 to 622 fF rather than 330 to 370 fF.
-* The feedback factor at nominal parasitic is 0.026 to 0.031 and 0.019 to
-  0.022 at 4 pF, against 0.031 and 0.022. The recovery step is 19.5 %, the
-  top of the plan's 12 to 20 %, because CH sits at 500 fF.
-* The residue at 4 pF is 0.46 to 2.22 %, inside the plan's 4 %.
+* The feedback factor at nominal parasitic is 0.024 to 0.028 and 0.018 to
+  0.021 at 4 pF, against 0.031 and 0.022, because Ccomp of 1.35 pF adds to
+  C_A. The recovery step is 22.5 %, above the plan's 12 to 20 %, because CH
+  sits at 400 fF.
+* The recovery error at slow_cold and 4 pF is 0.38 %, within the 0.4 % of
+  review T2.
 
 The operating point of the tables against the amplifier (amp_ac runs of
 2026-12-20, the schematic with ngspice directly and the extracted netlist
@@ -305,4 +317,6 @@ Open points
   that Phi3 end about 180 ns before Phi1, because the hold loop (tau 35 ns at
   slow_cold) must settle the charge that C2's switches inject, and it puts
   the recovery residue at slow_cold and 4 pF at 0.63 % against LODICA's
-  0.44 %. Both wait for the clock generator and the transfer bench.
+  0.44 % with the CH of 10 units of that review. LODICA now takes 8 units
+  and gives 0.38 %. The pcrr bench, which steps the parasitic, is not built
+  yet.

@@ -549,53 +549,28 @@ proc lodica::clkgen::size {design amp_sizes dir} {
 
 # DRAWING
 
-# Flat xschem schematic of the cell: every device with a label on each pin,
-# in gate order, ten to a column, and the ports at the left. Sizes come from
-# the size dictionary; lodica schematic writes later sizes into a copy.
+# Flat xschem schematic of the cell from the gate list. Sizes come from the
+# size dictionary; lodica schematic writes later sizes into a copy.
 proc lodica::clkgen::drawing {sizes} {
+    set models {n sg13_lv_nmos p sg13_lv_pmos r rppd}
+    set records [dict create]
+    dict for {name record} [Records $sizes] {
+        dict set records $name [dict create model [dict get $models [dict get $record type]] pins [dict get $record pins]]
+    }
+    return [lodica::schematic::draw ossa_clkgen [port_directions] $records $sizes \
+        "ossa_clkgen: written by lodica clkgen draw (make draw-clkgen) from the gate list of lodica/clkgen.tcl"]
+}
+
+# Ports of the cell with their directions
+proc lodica::clkgen::port_directions {} {
     variable ports
-    set lines [list "v \{xschem version=3.4.8RC file_version=1.3\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}" \
-        "T \{ossa_clkgen: written by lodica clkgen draw (make draw-clkgen) from the gate list of lodica/clkgen.tcl\} -300 -200 0 0 0.4 0.4 \{\}"]
-    set records [Records $sizes]
-    set k 0
-    foreach name [dict keys $records] {
-        set record [dict get $records $name]
-        set entry [dict get $sizes $name]
-        set x [expr {($k / 10) * 260}]
-        set y [expr {($k % 10) * 160}]
-        incr k
-        set pins [dict get $record pins]
-        if {[dict get $entry model] eq "rppd"} {
-            lassign $pins p m body
-            lappend lines "C \{sg13g2_pr/rppd.sym\} $x $y 0 0 \{name=$name\nw=[lodica::schematic::value w [dict get $entry w]]\nl=[lodica::schematic::value l [dict get $entry l]]\nmodel=rppd\nbody=$body\nspiceprefix=X\nb=0\nm=1\n\}"
-            lappend lines "C \{lab_pin.sym\} $x [expr {$y - 30}] 2 0 \{name=l_${name}_P sig_type=std_logic lab=$p\}"
-            lappend lines "C \{lab_pin.sym\} $x [expr {$y + 30}] 2 0 \{name=l_${name}_M sig_type=std_logic lab=$m\}"
-            continue
-        }
-        set model [dict get $entry model]
-        lassign $pins d g s b
-        lappend lines "C \{sg13g2_pr/$model.sym\} $x $y 0 0 \{name=$name\nl=[lodica::schematic::value l [dict get $entry l]]\nw=[lodica::schematic::value w [dict get $entry w]]\nng=[dict get $entry ng]\nm=1\nmodel=$model\nspiceprefix=X\n\}"
-        set top [expr {$model eq "sg13_lv_nmos" ? $d : $s}]
-        set bottom [expr {$model eq "sg13_lv_nmos" ? $s : $d}]
-        set tl [expr {$model eq "sg13_lv_nmos" ? "D" : "S"}]
-        set bl [expr {$model eq "sg13_lv_nmos" ? "S" : "D"}]
-        lappend lines "C \{lab_pin.sym\} [expr {$x + 20}] [expr {$y - 30}] 2 0 \{name=l_${name}_$tl sig_type=std_logic lab=$top\}"
-        lappend lines "C \{lab_pin.sym\} [expr {$x - 20}] $y 0 0 \{name=l_${name}_G sig_type=std_logic lab=$g\}"
-        lappend lines "C \{lab_pin.sym\} [expr {$x + 20}] [expr {$y + 30}] 2 0 \{name=l_${name}_$bl sig_type=std_logic lab=$bottom\}"
-        lappend lines "C \{lab_pin.sym\} [expr {$x + 20}] $y 2 0 \{name=l_${name}_B sig_type=std_logic lab=$b\}"
-    }
-    set k 0
-    foreach port $ports {
-        set symbol [expr {$port in {VDD VSS} ? "iopin" : ($port in {CLK PD} ? "ipin" : "opin")}]
-        lappend lines "C \{$symbol.sym\} -300 [expr {$k * 30}] 0 0 \{name=p[expr {$k + 1}] lab=$port\}"
-        incr k
-    }
-    return [join $lines \n]\n
+    return [lmap port $ports {
+        list $port [expr {$port in {VDD VSS} ? "inout" : ($port in {CLK PD} ? "in" : "out")}]
+    }]
 }
 
 # Device records of the size dictionary's classes, checked against it
 proc lodica::clkgen::Records {sizes} {
-    set classes [dict create]
     set records [devices_of_sizes $sizes]
     foreach name [dict keys $sizes] {
         if {![dict exists $records $name]} {

@@ -15,10 +15,7 @@ namespace eval lodica::gmid {
 
 proc lodica::gmid::Device {device} {
     variable devices
-    if {$device ni $devices} {
-        error "lodica::gmid: unknown device '$device' (known: $devices)"
-    }
-    return $device
+    return [lodica::one_of "lodica::gmid: unknown device" $device $devices]
 }
 
 proc lodica::gmid::table_path {device corner} {

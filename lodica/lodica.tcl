@@ -17,6 +17,14 @@ proc lodica::build {args} {
     return [file join $base {*}$args]
 }
 
+# VALUE if it is one of KNOWN, else an error naming WHAT
+proc lodica::one_of {what value known} {
+    if {$value ni $known} {
+        error "$what '$value' (known: $known)"
+    }
+    return $value
+}
+
 # reStructuredText simple table, one list of cells a row
 proc lodica::table {header rows} {
     set widths [lmap column $header {string length $column}]
@@ -42,6 +50,6 @@ proc lodica::table {header rows} {
     return [join $lines \n]\n
 }
 
-foreach part {kit gmid size schematic ossa network simulate clkgen} {
+foreach part {kit gmid size schematic ossa network simulate clkgen switches top} {
     source [file join $lodica::home $part.tcl]
 }

@@ -314,6 +314,51 @@ proc lodica::size::corner_figures {corner design amp_sizes net_sizes args} {
         cc_ok [dict get $cc_check ok] cc_note [dict get $cc_check note]]
 }
 
+# Ccomp units: K steps from VREF to VK2 = VREF - VR C_rest / Ccomp when VA,cm
+# is held at VSS. The count whose VK2 over the cap corners sits nearest the
+# middle of the design's range, with every corner inside it.
+proc lodica::size::ccomp_units {design} {
+    lassign [get $design loop vk2] low high
+    set low [positive "least VK2" $low]
+    set high [positive "greatest VK2" $high]
+    if {$high <= $low} {
+        error "lodica: the VK2 range must rise, got $low to $high"
+    }
+    set w [get $design unit w]
+    set l [get $design unit l]
+    set params [spec_params tt]
+    set vr [Param $params vref]
+    set c_rest [Param $params c_rest]
+    set least [expr {int(ceil($c_rest / [unit_value tt $w $l]))}]
+    set best ""
+    for {set units $least} {$units <= 4 * $least} {incr units} {
+        set levels [vk2_levels $design $units]
+        set lowest [tcl::mathfunc::min {*}[dict values $levels]]
+        set highest [tcl::mathfunc::max {*}[dict values $levels]]
+        if {$lowest < $low || $highest > $high} continue
+        set off [expr {abs(($lowest + $highest) / 2.0 - ($low + $high) / 2.0)}]
+        if {$best eq "" || $off < [lindex $best 1]} {
+            set best [list $units $off]
+        }
+    }
+    if {$best eq ""} {
+        error "lodica: no Ccomp count keeps VK2 inside $low to $high V at every corner"
+    }
+    return [lindex $best 0]
+}
+
+# VK2 at each corner for UNITS of Ccomp: corner -> V
+proc lodica::size::vk2_levels {design units} {
+    set levels [dict create]
+    foreach corner [lodica::kit::corner_names] {
+        set params [spec_params $corner]
+        set vr [Param $params vref]
+        set ccomp [expr {$units * [unit_value $corner [get $design unit w] [get $design unit l]]}]
+        dict set levels $corner [expr {$vr - $vr * [Param $params c_rest] / $ccomp}]
+    }
+    return $levels
+}
+
 # CC units: the largest need of the corners, a dict corner -> units
 proc lodica::size::cc_units {needs} {
     set most 0
@@ -326,13 +371,18 @@ proc lodica::size::cc_units {needs} {
     return $most
 }
 
-# CH units from a scan {units worst_recovery holding_ok ...}: the least
-# recovery among the counts that meet the holding condition, the smaller
-# count on a tie
-proc lodica::size::pick_ch {scan} {
+# CH count of a scan {units worst ok ...}. Among the counts that meet the
+# holding condition, the largest whose worst recovery error stays within
+# BUDGET, since a larger CH settles the hold loop faster; without BUDGET, or
+# when no count meets it, the least worst recovery, the smaller count on a tie.
+proc lodica::size::pick_ch {scan {budget ""}} {
+    set within ""
     set best ""
     foreach {units worst ok} $scan {
         if {!$ok} continue
+        if {$budget ne "" && $worst <= $budget && ($within eq "" || $units > $within)} {
+            set within $units
+        }
         if {$best eq "" || $worst < [lindex $best 1]
                 || ($worst == [lindex $best 1] && $units < [lindex $best 0])} {
             set best [list $units $worst]
@@ -341,19 +391,22 @@ proc lodica::size::pick_ch {scan} {
     if {$best eq ""} {
         error "lodica: no CH count of the scan meets the holding condition"
     }
+    if {$within ne ""} {
+        return $within
+    }
     return [lindex $best 0]
 }
 
-# Unit counts of Ci, Ccomp, CC and CH. CC meets the CC rule at every corner;
-# CH is the count in the design's range with the least recovery residue at
-# the worst corner and parasitic, among those that meet the holding condition.
+# Unit counts of Ci, Ccomp, CC and CH. CC meets the CC rule at every corner,
+# Ccomp keeps VK2 inside the design's range, and CH is picked by pick_ch from
+# the worst recovery error of every corner and parasitic.
 proc lodica::size::network {design amp_sizes} {
     set w [get $design unit w]
     set l [get $design unit l]
     set params [spec_params tt]
     set unit_tt [unit_value tt $w $l]
     set ci_units [expr {max(1, int(round([Param $params ci_nom] / $unit_tt)))}]
-    set ccomp_units [expr {max(1, int(round([Param $params c_rest] / $unit_tt)))}]
+    set ccomp_units [ccomp_units $design]
     set ratio [positive cc_ratio [get $design network cc_ratio]]
 
     set points [dict create]
@@ -384,7 +437,7 @@ proc lodica::size::network {design amp_sizes} {
         }
         lappend report $units $worst $ok
     }
-    set ch_units [pick_ch $report]
+    set ch_units [pick_ch $report [positive "recovery budget" [get $design network recovery_budget]]]
 
     set sizes [dict create]
     foreach side {P N} {

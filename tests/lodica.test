@@ -97,7 +97,7 @@ test design-1 {a design without the amplifier part fails} -body {
 } -returnCodes error -match glob -result {*has no 'amp'*}
 
 # rppd: 70e-6/0.5e-6 = 140 ohm of contacts, then 260 ohm a square over 0.506 um
-test rppd-1 {length against a hand calculation} -body {
+test rppd-1 {length against a worked figure} -body {
     lodica::size::rppd_length [expr {140 + 260.0 * 100 / 0.506}] 0.5
 } -result 100.0
 

@@ -54,12 +54,12 @@ test ossa-eq14-3 {a fractional step count fails} -body {
 } -returnCodes error -match glob -result {*whole number*}
 
 # SECTION IV A
-# by hand: (1 + 0.03 * 0.9) / (1.01 + 0.03) * 0.3 = 0.29625
-test ossa-eq19-1 {eq. 19 against a hand calculation} -body {
+# worked figure: (1 + 0.03 * 0.9) / (1.01 + 0.03) * 0.3 = 0.29625
+test ossa-eq19-1 {eq. 19 against a worked figure} -body {
     near [lodica::ossa::held_eq19 0.3 0.03 100 1e-12 3e-12] 0.29625 1e-12
 } -result 1
 
-test ossa-eq22-1 {eq. 22 against a hand calculation, 0.32 / 101} -body {
+test ossa-eq22-1 {eq. 22 against a worked figure, 0.32 / 101} -body {
     near [lodica::ossa::holding_error_eq22 0.32 100] 0.0031683168 1e-9
 } -result 1
 
@@ -71,8 +71,8 @@ test ossa-eq21-1 {eq. 20 tends to the increment, eq. 21, for CH much smaller tha
     near [lodica::ossa::holding_error_eq20 0.32 0.01 100 1e-18 3e-12] [lodica::ossa::holding_error_eq21 0.01] 1e-5
 } -result 1
 
-# by hand: base = 41.6/141.6 * 100/101 = 0.290877, (1 - base) / (1 + 41.6/10100) * 0.32
-test ossa-eq24-1 {eq. 24 at the first step against a hand calculation} -body {
+# worked figure: base = 41.6/141.6 * 100/101 = 0.290877, (1 - base) / (1 + 41.6/10100) * 0.32
+test ossa-eq24-1 {eq. 24 at the first step against a worked figure} -body {
     near [dict get [lodica::ossa::output_eq24 0.32 100 41.6 0] value] 0.225989 1e-6
 } -result 1
 
@@ -81,7 +81,7 @@ test ossa-eq24-2 {eq. 24 tends to its limit, eq. 25} -body {
         [dict get [lodica::ossa::limit_eq25 0.32 100 41.6] value] 1e-12
 } -result 1
 
-test ossa-eq25-1 {eq. 25 against a hand calculation, 0.32 / (1 + 41.6/10100)} -body {
+test ossa-eq25-1 {eq. 25 against a worked figure, 0.32 / (1 + 41.6/10100)} -body {
     near [dict get [lodica::ossa::limit_eq25 0.32 100 41.6] value] 0.3186874 1e-7
 } -result 1
 
@@ -100,7 +100,7 @@ test ossa-hold-3 {the condition needs both capacitors} -body {
 } -returnCodes error -match glob -result {*needs both -ch and -cc*}
 
 # SECTION IV B
-test ossa-eq27-1 {eq. 27 against a hand calculation, 150 / (150 + 100 + 500)} -body {
+test ossa-eq27-1 {eq. 27 against a worked figure, 150 / (150 + 100 + 500)} -body {
     near [lodica::ossa::recovery_eq27 0.3 150e-15 100e-15 500e-15] 0.06 1e-12
 } -result 1
 
@@ -113,7 +113,7 @@ test ossa-eq28-1 {eq. 28 at CC = 8 Cin gives 8/9 of A0} -body {
     near [expr {[lodica::ossa::aeff_eq28 300 4e-12 0.5e-12] / 300}] [expr {8.0 / 9}] 1e-12
 } -result 1
 
-test ossa-cin-1 {input capacitance against a hand calculation, 272 + (1 + 360/72) 44 = 536 fF} -body {
+test ossa-cin-1 {input capacitance against a worked figure, 272 + (1 + 360/72) 44 = 536 fF} -body {
     near [lodica::ossa::input_capacitance 272e-15 44e-15 360e-6 72e-6] 536e-15 1e-20
 } -result 1
 
@@ -137,7 +137,7 @@ test ossa-eq33-1 {eq. 33 tends to eq. 34 for CC much larger than Cgs + Cgd} -bod
     near [expr {[lodica::ossa::bandwidth_eq33 300e-6 1e-12 1e-18 1e-18 1e-6 150e-15 41.6] / [lodica::ossa::bandwidth_eq34 300e-6 1e-12 41.6]}] 1.0 1e-6
 } -result 1
 
-test ossa-eq35-1 {eq. 35 against a hand calculation, (100 + 500) / (50 + 100 + 500)} -body {
+test ossa-eq35-1 {eq. 35 against a worked figure, (100 + 500) / (50 + 100 + 500)} -body {
     near [lodica::ossa::cmfb_eq35 0.3 100e-15 50e-15 500e-15] [expr {0.3 * 600 / 650.0}] 1e-12
 } -result 1
 
@@ -185,8 +185,8 @@ test spec-4 {a missing table fails} -body {
     lodica::size::spec_params tt [file join $cases none.toml]
 } -returnCodes error -match glob -result {*no specification table*}
 
-# by hand: 5.72^2 * 1.5 fF + 2 * 11.44 * 0.04 fF = 49.9928 fF
-test unit-1 {unit value at tt against a hand calculation} -body {
+# worked figure: 5.72^2 * 1.5 fF + 2 * 11.44 * 0.04 fF = 49.9928 fF
+test unit-1 {unit value at tt against a worked figure} -body {
     near [lodica::size::unit_value tt 5.72 5.72] 49.9928e-15 1e-20
 } -result 1
 
@@ -203,6 +203,23 @@ test pick-2 {a count that fails the holding condition is passed over} -body {
 test pick-3 {no count that holds fails} -body {
     lodica::size::pick_ch {10 0.001 0 11 0.003 0}
 } -returnCodes error -match glob -result {*holding condition*}
+
+test pick-5 {with a budget the largest count within it wins, in both orders} -body {
+    list [lodica::size::pick_ch {6 0.0020 1 8 0.0038 1 9 0.0047 1} 0.004] \
+        [lodica::size::pick_ch {9 0.0047 1 8 0.0038 1 6 0.0020 1} 0.004]
+} -result {8 8}
+
+test pick-6 {a count just past the budget is passed over, one just inside it is kept} -body {
+    list [lodica::size::pick_ch {6 0.0020 1 8 0.00401 1} 0.004] [lodica::size::pick_ch {6 0.0020 1 8 0.004 1} 0.004]
+} -result {6 8}
+
+test pick-7 {a count within the budget that fails the holding condition is passed over} -body {
+    lodica::size::pick_ch {6 0.0020 1 8 0.0038 0} 0.004
+} -result 6
+
+test pick-8 {with no count within the budget the least residue wins} -body {
+    lodica::size::pick_ch {8 0.0050 1 9 0.0047 1 10 0.0055 1} 0.004
+} -result 9
 
 test pick-4 {CC takes the largest need of the corners, in both orders} -body {
     list [lodica::size::cc_units {tt 80 slow_cold 70 fast_hot 96}] [lodica::size::cc_units {fast_hot 96 tt 80 slow_cold 97}]
@@ -267,7 +284,7 @@ test predict-9 {VA,cm enters with its sign, in both orders} -body {
 } -result {1 1}
 
 # A predicted term changes sense: a coupling of 1 % of Ci adds about 1 %
-test predict-8 {the coupling term against a hand calculation, 1.5 fF on Ci} -body {
+test predict-8 {the coupling term against a worked figure, 1.5 fF on Ci} -body {
     set plain [lodica::size::predict $design $amp_path $net_path tt]
     set coupled [lodica::size::predict $design $amp_path $net_path tt -coupling 1.5e-15 -point [dict get $plain point]]
     near [expr {[dict get $coupled total] - [dict get $plain total]}] [expr {1.5 / (1.5 + [dict get $plain ci] * 1e15)}] 1e-9
@@ -377,12 +394,13 @@ test operating-1 {a size dictionary without the bias core fails} -body {
     lodica::size::operating tt $design [dict remove [lodica::size::read $amp_path] MN6]
 } -returnCodes error -match glob -result {*has no MN6*}
 
-# by hand at slow_cold: unit 54.888 fF, Ccomp 18 units = 988.0 fF, K step
-# 0.6 * 905 / 899.87 = 0.60342 V, charge 543 - 596.2 = -53.2 fC over
-# 905 + 2214 + 988 + 164.7 + (98 units = 5379 in series with Cin 622) = 4829 fF
-test budget-1 {VA,cm without the input loop at slow_cold against a hand calculation} -body {
+# Worked figure at slow_cold: unit 54.888 fF (49.993 fF at tt), Ccomp 27 units
+# = 1482.0 fF, K step 0.6 * 905 / 1349.8 = 0.40228 V, charge 543 - 596.2 =
+# -53.2 fC over 905 + 2214 + 1482.0 + 164.7 + (98 units = 5379 in series with
+# Cin 622, 557.5) = 5323 fF
+test budget-1 {VA,cm without the input loop at slow_cold against a worked figure} -body {
     set figures [lodica::size::predict $design $amp_path $net_path slow_cold]
-    list [near [expr {[dict get $figures cin] * 1e15}] 622 1] [near [expr {[dict get $figures va_open] * 1e3}] -11.0 0.1]
+    list [near [expr {[dict get $figures cin] * 1e15}] 622 1] [near [expr {[dict get $figures va_open] * 1e3}] -9.99 0.1]
 } -result {1 1}
 
 test budget-2 {the budget table has a column for each corner and no empty cell} -body {

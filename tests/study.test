@@ -80,6 +80,10 @@ test study-figures-2 {a garbled figure fails} -body {
     study::Figures "a0_db = 56.61\npm_hold_deg = nan(ind)\n" log
 } -returnCodes error -match glob -result {*pm_hold_deg*not a number*}
 
+test study-figures-3 {a figure printed as nan fails} -body {
+    study::Figures "a0_db = nan\n" log
+} -returnCodes error -match glob -result {*a0_db*not a number*}
+
 test study-get-1 {a figure the run did not print fails} -setup {
     set study::results [dict create {folded tt {}} {a0_db 56.6}]
 } -body {
@@ -137,3 +141,24 @@ test study-vdsat-1 {Vdsat of XMN1 within 1.3 times of 2 ID/gm at tt} -body {
     set ratio [expr {[dict get $figures study_in_vdsat] * [dict get $figures study_in_gm_id] / 2}]
     expr {$ratio > 1 / 1.3 && $ratio < 1.3 ? 1 : "ratio $ratio"}
 } -result 1
+
+# TRANSFER VARIANTS
+source [file join $::studytest::root benches study transfer_variants.tcl]
+
+test variants-clock-1 {the clock variant switches and reads the loads by CLK, none by STROBE} -body {
+    set text [variants::clock_load]
+    list [regexp -all {tanh\(20\*\(v\(clk\)} $text] [regexp -all {when v\(clk\)=\$&th fall=} $text] \
+        [regexp -all {tanh\(20\*\(v\(strobe\)} $text] [regexp -line {^\.lib cornerMOSlv.lib mos_tt$} $text]
+} -result {4 5 0 1}
+
+test variants-preset-1 {the preset variant releases PD at 5 ns with the counter at seven, at slow_cold} -body {
+    set text [variants::preset_wake]
+    list [regexp -line {^Vpd pd 0 PWL\(0 \{vdd\} 5n \{vdd\} 6n 0\)$} $text] \
+        [regexp {v\(xdut.xclk.q2\)=1.08 v\(xdut.xclk.q2n\)=0} $text] \
+        [regexp {v\(xdut.xclk.q3\)=0 v\(xdut.xclk.q3n\)=1.08} $text] \
+        [regexp -all {td=5n} $text] [regexp -line {^\.temp -40$} $text]
+} -result {1 1 1 5 1}
+
+test variants-main-1 {a job count that is no number fails} -body {
+    variants::Main {two}
+} -returnCodes error -match glob -result {usage:*}

@@ -163,7 +163,7 @@ proc study::Add {amp corner {options {}}} {
 proc study::Figures {log path} {
     set figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {![string is double -strict $value]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "study: $name = '$value' in $path is not a number"
         }
         dict set figures $name $value

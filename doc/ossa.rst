@@ -1,0 +1,269 @@
+OSSA converter
+==============
+
+``ossa`` is the fully differential OSSA capacitance-to-voltage converter: the
+amplifier ``ossa_amp``, the clock generator ``ossa_clkgen``, the switch
+network ``ossa_switches``, the references ``ossa_references``, the input
+common-mode loop with the PM and K drivers ``ossa_loop``, and the capacitor
+network as cap_cmim instances of the size dictionary. LODICA writes every
+size from ``designs/ossa.tcl`` (``make``, through ``lodica size ossa`` and
+``lodica schematic ossa``). The committed schematics of the new cells, the top
+cell and the symbols of every sub-cell are drawn by ``lodica top draw``
+(``make draw-top``) from ``lodica/top.tcl``; ``[[rebuilt]]`` holds them to
+what LODICA writes in the build. The top cell has no layout yet, so sign-off
+judges it on its schematic netlist.
+
+Each side has its stator A (INP or INN) with the sensor from PM, Ccomp to the
+common plate K, CC to the amplifier input B, Ci from A to a plate that goes to
+the output in Phi2 and to VOCM in Phi1, and CH from the output to a plate
+that goes to B in Phi1 and to VCMI in Phi2. INP's side feeds the amplifier's
+INP and holds OUTN, so a larger capacitance at INP gives a positive
+OUTP - OUTN.
+
+Ports
+-----
+
+==========  =========  ==============================================================
+Port        Direction  Function
+==========  =========  ==============================================================
+VDD, VSS    supply     1.2 V +/-10 %
+VREF        input      excitation reference, 0.6 V; drives PM and K
+CLK         input      1 MHz, 50 % duty; Phi1 (hold) follows CLK low, Phi2 CLK high
+PD          input      power-down, active high
+INP, INN    analog     sensor stators (nodes A)
+PM          output     proof-mass drive: VSS in Phi1, VREF in Phi2, VSS in power-down
+OUTP, OUTN  output     held differential output, valid at the falling edge of STROBE
+STROBE      output     high inside Phi1 once the output is valid; low in power-down,
+                       during the wake count and for the first four conversions
+==========  =========  ==============================================================
+
+A switched load on OUTP and OUTN (a sampling ADC) may be connected only while
+STROBE is high, and up to 0.2 pF per output. A fixed load of up to 0.2 pF per
+output may stay on in every phase.
+
+Phases
+------
+
+=======  ===================  ====================  =================  ============  ======================
+Phase    A                    Ci output plate       CH bottom plate    PM            K
+=======  ===================  ====================  =================  ============  ======================
+Phi1     reset to VSS         VOCM                  B                  VSS           VREF
+Phi2     floating             output                VCMI               VREF          VK2
+Phi3     inside Phi1: the amplifier's C2 across C1, the loop's sampling capacitors reset
+Phi4     inside Phi2: the amplifier's C2 refreshed, the loop samples A
+wake     reset to VSS         VOCM                  B                  VSS           VREF
+PD       VSS                  VSS                   VSS                VSS           VSS
+=======  ===================  ====================  =================  ============  ======================
+
+During the wake count the clock generator holds Phi1, Phi3 and Phi4 run, and
+the outputs are held at VOCM, so the CMFB capacitors reach their working
+charge. PM falls inside Phi1 after A is reset and before Phi3 rises, and K
+returns to VREF on the same edge.
+
+Cells
+-----
+
+Switch network
+~~~~~~~~~~~~~~
+
+``lodica::switches`` sizes each switch at slow_cold from the capacitance it
+drives and the time constant it must reach (designs/ossa.tcl, section
+SWITCHES). It measures the on-resistance per um of each type at its level in
+an ngspice run, sizes the width, then runs each sized switch at its own width
+and widens it while it is still slower than its time constant (narrow
+devices are slower than the per-um figure says). It also reports the channel
+charge that each switch leaves on its node when it opens; no switch exceeds
+the 2 mV budget (the largest step is 0.13 mV at slow_cold).
+
+==========  ====  ========  ======================  ===========  ==========================
+Switch      Type  Level     Drives                  tau (ns)     Width (um), NMOS / PMOS
+==========  ====  ========  ======================  ===========  ==========================
+a_reset     n     0 V       A, 11.9 pF at 4 pF      40           0.30
+b_hold      n     0.15 V    CH, in the hold loop    4            0.30
+b_convert   n     0.15 V    CH to VCMI              40           0.30
+ci_out      TG    0.55 V    Ci to the output        13           1.46 / 2.92
+ci_reset    TG    0.55 V    Ci to VOCM              40           0.58 / 1.16
+out_wake    TG    0.55 V    the output to VOCM      100          1.04 / 2.08
+pd_clamp    n     0 V       every node to VSS       1000         0.30
+pm_high     TG    0.6 V     PM to VREF, 1.9 pF      10           6.62 / 13.24
+pm_low      n     0 V       PM to VSS               10           0.30
+k_high      TG    0.6 V     K to VREF, 2.96 pF      10           10.32 / 20.64
+k_low       n     0.15 V    K to VK2                10           0.49
+==========  ====  ========  ======================  ===========  ==========================
+
+Figures from ``lodica size ossa`` (``make``). Both halves of a TG are below
+threshold at 0.55 and 0.6 V at slow_cold (114.8 and 34.7 kOhm um), so the
+output TGs are wider than their loads suggest.
+
+References
+~~~~~~~~~~
+
+VOCM and VCMI are taps of one rppd divider behind a PMOS header (2/0.5 um,
+gate PD), so PD cuts the divider through an off PMOS of L 0.5 um. The taps
+sit at 0.458 and 0.125 of VDD (0.55 and 0.15 V at 1.2 V; 0.495 and 0.135 V
+at slow_cold, 0.605 and 0.165 V at fast_hot). The divider draws 1.5 uA at
+tt (800 kOhm: 843, 518.5 and 194.5 um of rppd). Each tap has a MIM decap that
+brings its Thevenin time constant to 0.2 us: 21 units on VOCM (199 kOhm) and
+46 units on VCMI (87.5 kOhm).
+
+Input common-mode loop, PM and K drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+K, the common plate of both Ccomp, sits at VREF in Phi1 and at VK2 in Phi2.
+With VA,cm held at VSS, K must step by VR C_rest/Ccomp, so
+VK2 = VREF - VR C_rest/Ccomp. LODICA picks the Ccomp count whose VK2 stays
+inside 0.12 to 0.28 V over the cap corners: 27 units, VK2 0.154 V at
+fast_hot (cap bcs), 0.198 V at tt and 0.234 V at slow_cold (cap wcs). The
+plan's 0.10 to 0.19 V is met by no whole count at every corner (24 units give
+0.098 to 0.188 V), and the larger level leaves the loop's output more room
+above VSS.
+
+The loop is a switched-capacitor integrator on a two-stage amplifier with
+PMOS inputs at VSS level. In Phi4 a sampling capacitor of 4 units on each A
+is connected to the integrator's summing node, and in Phi3 both its plates
+are reset to VSS, so each period VK2 moves by -(2 Cs/Cf) VA,cm with Cf of
+2 units. The integrator's output drives K through the K-low switch, and the
+second stage's NMOS takes K's charge at each Phi2 start. For the wake count
+the amplifier follows VSS and Cf's far plate sits on VCMI, so VK2 starts
+from VCMI when the count ends. The loop's output range is 0 to 0.9 V at
+slow_cold (the NMOS output stage reaches VSS, the PMOS load stops 0.18 V
+below 1.08 V); the ossa_vk2_range row holds VK2 at least 0.1 V inside it.
+
+LODICA's loop model (``lodica::top::loop_model``) takes VA,cm at the end of
+Phi4 as VK2 over the integrator's DC gain, the two stages' gm/gds at gm/ID 20
+from the tables over four: 0.56 mV at tt, 0.76 mV at slow_cold and 0.41 mV
+at fast_hot. This VA,cm enters ``lodica predict ossa`` in the transfer
+bench's post script.
+
+PM is driven between VREF (TG, gate PM timing) and VSS (NMOS), K between
+VREF (TG) and VK2 (NMOS), both from the clock generator's PM timing signal,
+so PM's rising edge and K's falling edge share one edge with time constants
+of 9.6 ns into 1.9 pF and 9.6 ns into 2.96 pF at slow_cold (review T4). K's
+VREF switch is gated by a NOR of PM timing and PD and its inverter (stacked
+NMOS), so K sits at VSS in power-down.
+
+Wake sequence
+-------------
+
+PD falls at 1 us in the transfer bench. The clock generator's header turns
+on, its delayed internal reset clears the wake counter, and Phi1 is held for
+eight periods with Phi3 and Phi4 running and the outputs at VOCM. Then
+conversions start, the input common-mode loop settles from its preset, and
+STROBE starts with the fifth held output.
+
+In the transfer runs the held output (read at each fall of Phi3) last
+enters its 1 % band 10.5 us after PD falls at tt and 9.5 us at slow_cold,
+with no STROBE pulse before that. The first STROBE rises at 13.2 us, with
+the fifth held output.
+
+Results on the schematic
+------------------------
+
+The transfer bench (``benches/transfer.sp``) releases PD at 1 us with dC of
++40 fF and then steps dC to 0, +40, 0, -40, 0 and +40 fF, nine periods
+apart, each step in Phi1 while PM and A sit at VSS. It reads the held output
+at STROBE's fall with 0.2 pF on each output switched by STROBE (reset to VSS
+while STROBE is low), takes Videal from Ci as the kit's MIM model gives it
+on a replica in the same run, and prints the figures below. Its post script
+(``benches/transfer_post.tcl``) divides ``lodica predict ossa`` at the run's
+corner, with VA,cm from LODICA's loop model, by the simulated gain error.
+
+=========================================  ========  =========  ======================
+Figure                                     tt        slow_cold  fast_hot
+=========================================  ========  =========  ======================
+gain_error_pct, limit 2                    2.53      0.65       run stops at 13.2 us
+  + step / - step (%, output high)         -2.35     -0.64
+                                           / -2.53   / -0.65
+predicted_ratio, limit 0.667 to 1.5        0.104     0.485
+  LODICA's prediction (%)                  0.263     0.314
+wake_us, limit 15                          10.5      9.5
+active_ua, limit 120                       63.1      39.5
+steps_to_90pct (stretch), limit 3          1         1
+va_cm_mv, own limit 2 in magnitude         -4.68     -0.31
+least VA,cm inside the last Phi2 (mV)      -15.7     -15.8
+greatest V(B) inside the last Phi2 (V)     0.287     0.255
+vk2_v, own limit 0.1 to 0.8                0.177     0.227
+strobe_early, own limit 0                  0         0
+Ci of the replica (fF)                     150.0     164.7
+=========================================  ========  =========  ======================
+
+Run: ``signoff sim signoff/ossa.toml transfer --corner CORNER --schematic``
+on the tree of this note's commit, one ngspice thread a run (31 min at tt
+and at slow_cold; the fast_hot run stopped after 5 min). ``signoff run``
+in CI makes the same runs.
+
+The schematic misses the gain error at tt, and the output reads high, not
+low: 2.35 % on the step to +40 fF and 2.53 % on the step to -40 fF. VA,cm
+at the end of Phi2 is -4.68 mV there, which alone raises the output by
+0.78 % (VR - VA,cm against VR). The rest comes with the loop's other
+faults that the review found (P1 and P2 of ``doc/design_review.rst``): K is
+driven only by the integrator in Phi2, so it does not step on PM's edge and
+VA,cm swings far from VSS early in Phi2. At slow_cold the
+loop's offset is small (-0.31 mV) and the error is 0.65 %. LODICA's
+prediction (+0.26 and +0.31 %, output low) holds none of these terms, so
+its ratio is 0.10 and 0.49.
+
+Simulation notes
+----------------
+
+* The clock generator's schematic does not simulate on its own for long:
+  its Schmitt triggers stop ngspice with "timestep too small" at an edge
+  (review P7, ``doc/design_review.rst``). The bench therefore puts 20 fF on
+  every node (``.option cshunt``), 1 Tohm to ground, second-order Gear and
+  a reltol of 3e-4, and a step limit of 2 ns. With these the tt and
+  slow_cold runs reach their end, and the fast_hot run stops at 13.2 us. Other sets were tried (10 fF shunts, KLU, trapezoidal
+  with xmu, trtol 1, relaxed vntol and abstol, gmin 1e-10, ideal resistors
+  in place of rppd, the extracted clock generator in the top cell); each
+  stopped at some corner between 1.2 and 40 us. These trials ran on
+  scratch copies of the deck and are not kept.
+* The node shunts load the replica of Ci too, so the bench reads its
+  current on the far side, which the shunts do not reach (150.0 fF at tt).
+* The sensor's dC part is a current dC times dV/dt taken from a 1 pF copy
+  of the voltage across the sensor, so dC changes with no voltage across it
+  and with no alter of the deck.
+
+Runs outside CI
+---------------
+
+``make transfer-variants`` (``benches/study/transfer_variants.tcl``) runs
+the transfer bench twice on the schematic of ``ossa``:
+
+==========================================  =============  ===============
+Figure                                      clock_load     preset_wake
+==========================================  =============  ===============
+corner                                      tt             slow_cold
+gain_error_pct                              88.1           0.65
+  + step / - step (%)                       88.0 / 88.1    -0.64 / -0.65
+wake_us                                     10.5           9.5
+strobe_early                                0              0
+va_cm_mv                                    -4.68          -0.29
+vk2_v                                       0.176          0.227
+==========================================  =============  ===============
+
+* clock_load: the 0.2 pF loads are connected while CLK is high and reset to
+  VSS while it is low, and the held outputs are read at CLK's fall, as an
+  ADC clocked by CLK would. It reads 88 % low, where the bench with the
+  loads on STROBE reads 2.5 % high at tt: the load joins at the start of
+  Phi2 and is read before Phi2 ends, while the conversion is still settling
+  the charge it took. The plan's estimate for this case was 13 to 20 %
+  low, for a load that is only taken at the end of Phi2.
+* preset_wake: PD falls 5 ns into the run with the wake counter preset to
+  seven, one step short of its terminal count of eight, as the header turns
+  on (review T5). The delayed internal reset clears it, and the wake takes
+  9.5 us, as in the bench at slow_cold, with no early STROBE.
+
+Run: ``make transfer-variants`` on the tree of this note's commit (the
+script printed the commit before it, with the same decks and netlist
+uncommitted), one thread a run, 31 min each.
+
+Open points
+-----------
+
+* The review of the top cell (rows P1 to P7 of ``doc/design_review.rst``)
+  found the loop's amplifier offset, K's weak drive in Phi2, VOCM pulled
+  during the wake count, the strobed load's settling at slow_cold, the
+  drivers' overlap and the leakage into the integrator. None is fixed yet;
+  each stands in ``signoff/pending``.
+* The top cell has no layout, so every row of the table is still open on
+  the extracted netlist.
+* The parasitic, standby, offset and noise benches are not built yet.

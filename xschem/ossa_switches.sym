@@ -1,0 +1,78 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 220 {}
+L 4 80 220 -80 220 {}
+L 4 -80 220 -80 -20 {}
+L 7 -100 0 -80 0 {}
+T {VDD} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+L 7 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 7 -100 40 -80 40 {}
+T {PD} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PD dir=in}
+L 7 -100 60 -80 60 {}
+T {PH1} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=PH1 dir=in}
+L 7 -100 80 -80 80 {}
+T {PH1B} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=PH1B dir=in}
+L 7 -100 100 -80 100 {}
+T {PH2} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=PH2 dir=in}
+L 7 -100 120 -80 120 {}
+T {PH2B} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=PH2B dir=in}
+L 7 -100 140 -80 140 {}
+T {WAKE} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=WAKE dir=in}
+L 7 -100 160 -80 160 {}
+T {WAKEB} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=WAKEB dir=in}
+L 7 -100 180 -80 180 {}
+T {AP} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=AP dir=inout}
+L 7 -100 200 -80 200 {}
+T {AN} -75 194 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=AN dir=inout}
+L 7 80 0 100 0 {}
+T {BP} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=BP dir=inout}
+L 7 80 20 100 20 {}
+T {BN} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=BN dir=inout}
+L 7 80 40 100 40 {}
+T {HP} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=HP dir=inout}
+L 7 80 60 100 60 {}
+T {HN} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=HN dir=inout}
+L 7 80 80 100 80 {}
+T {IP} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=IP dir=inout}
+L 7 80 100 100 100 {}
+T {IN} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=IN dir=inout}
+L 7 80 120 100 120 {}
+T {OUTP} 75 114 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=OUTP dir=inout}
+L 7 80 140 100 140 {}
+T {OUTN} 75 134 0 1 0.2 0.2 {}
+B 5 97.5 137.5 102.5 142.5 {name=OUTN dir=inout}
+L 7 80 160 100 160 {}
+T {VOCM} 75 154 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=VOCM dir=in}
+L 7 80 180 100 180 {}
+T {VCMI} 75 174 0 1 0.2 0.2 {}
+B 5 97.5 177.5 102.5 182.5 {name=VCMI dir=in}
+T {@symname} -80 -50 0 0 0.3 0.3 {}
+T {@name} -80 225 0 0 0.2 0.2 {}
