@@ -73,7 +73,7 @@ an ngspice run, sizes the width, then runs each sized switch at its own width
 and widens it while it is still slower than its time constant (narrow
 devices are slower than the per-um figure says). It also reports the channel
 charge that each switch leaves on its node when it opens; no switch exceeds
-the 2 mV budget (the largest step is 0.13 mV at slow_cold).
+the 2 mV budget (the largest step is 0.16 mV at slow_cold, on the PD clamps).
 
 ==========  ====  ========  ======================  ===========  ==========================
 Switch      Type  Level     Drives                  tau (ns)     Width (um), NMOS / PMOS
@@ -125,9 +125,10 @@ are reset to VSS, so each period VK2 moves by -(2 Cs/Cf) VA,cm with Cf of
 2 units. The integrator's output drives K through the K-low switch, and the
 second stage's NMOS takes K's charge at each Phi2 start. For the wake count
 the amplifier follows VSS and Cf's far plate sits on VCMI, so VK2 starts
-from VCMI when the count ends. The loop's output range is 0 to 0.9 V at
-slow_cold (the NMOS output stage reaches VSS, the PMOS load stops 0.18 V
-below 1.08 V); the ossa_vk2_range row holds VK2 at least 0.1 V inside it.
+from VCMI when the count ends. We state the loop's output range as 0 to
+0.9 V: the NMOS output stage pulls to VSS, and its PMOS load from the rail
+behind the header needs some 0.2 V at slow_cold's 1.08 V. The range was not
+swept. The ossa_vk2_range row holds VK2 at least 0.1 V inside it.
 
 LODICA's loop model (``lodica::top::loop_model``) takes VA,cm at the end of
 Phi4 as VK2 over the integrator's DC gain, the two stages' gm/gds at gm/ID 20
@@ -168,24 +169,23 @@ on a replica in the same run, and prints the figures below. Its post script
 (``benches/transfer_post.tcl``) divides ``lodica predict ossa`` at the run's
 corner, with VA,cm from LODICA's loop model, by the simulated gain error.
 
-=========================================  ========  =========  ======================
-Figure                                     tt        slow_cold  fast_hot
-=========================================  ========  =========  ======================
-gain_error_pct, limit 2                    2.53      0.65       run stops at 13.2 us
-  + step / - step (%, output high)         -2.35     -0.64
-                                           / -2.53   / -0.65
-predicted_ratio, limit 0.667 to 1.5        0.104     0.485
-  LODICA's prediction (%)                  0.263     0.314
-wake_us, limit 15                          10.5      9.5
-active_ua, limit 120                       63.1      39.5
-steps_to_90pct (stretch), limit 3          1         1
-va_cm_mv, own limit 2 in magnitude         -4.68     -0.31
-least VA,cm inside the last Phi2 (mV)      -15.7     -15.8
-greatest V(B) inside the last Phi2 (V)     0.287     0.255
-vk2_v, own limit 0.1 to 0.8                0.177     0.227
-strobe_early, own limit 0                  0         0
-Ci of the replica (fF)                     150.0     164.7
-=========================================  ========  =========  ======================
+=========================================  =============  =============  ======================
+Figure                                     tt             slow_cold      fast_hot
+=========================================  =============  =============  ======================
+gain_error_pct, limit 2                    2.53           0.65           run stops at 13.2 us
+\+ step / - step (%, output high)          -2.35 / -2.53  -0.64 / -0.65
+predicted_ratio, limit 0.667 to 1.5        0.104          0.485
+LODICA's prediction (%, output low)        0.263          0.314
+wake_us, limit 15                          10.5           9.5
+active_ua, limit 120                       63.1           39.5
+steps_to_90pct (stretch), limit 3          1              1
+va_cm_mv, own limit 2 in magnitude         -4.68          -0.31
+least VA,cm inside the last Phi2 (mV)      -15.7          -15.8
+greatest V(B) inside the last Phi2 (V)     0.287          0.255
+vk2_v, own limit 0.1 to 0.8                0.177          0.227
+strobe_early, own limit 0                  0              0
+Ci of the replica (fF)                     150.0          164.7
+=========================================  =============  =============  ======================
 
 Run: ``signoff sim signoff/ossa.toml transfer --corner CORNER --schematic``
 on the tree of this note's commit, one ngspice thread a run (31 min at tt
@@ -198,8 +198,8 @@ at the end of Phi2 is -4.68 mV there, which alone raises the output by
 0.78 % (VR - VA,cm against VR). The rest comes with the loop's other
 faults that the review found (P1 and P2 of ``doc/design_review.rst``): K is
 driven only by the integrator in Phi2, so it does not step on PM's edge and
-VA,cm swings far from VSS early in Phi2. At slow_cold the
-loop's offset is small (-0.31 mV) and the error is 0.65 %. LODICA's
+VA,cm swings far from VSS early in Phi2. At slow_cold the loop's offset is
+small (-0.31 mV) and the error is 0.65 %. LODICA's
 prediction (+0.26 and +0.31 %, output low) holds none of these terms, so
 its ratio is 0.10 and 0.49.
 
@@ -211,11 +211,12 @@ Simulation notes
   (review P7, ``doc/design_review.rst``). The bench therefore puts 20 fF on
   every node (``.option cshunt``), 1 Tohm to ground, second-order Gear and
   a reltol of 3e-4, and a step limit of 2 ns. With these the tt and
-  slow_cold runs reach their end, and the fast_hot run stops at 13.2 us. Other sets were tried (10 fF shunts, KLU, trapezoidal
-  with xmu, trtol 1, relaxed vntol and abstol, gmin 1e-10, ideal resistors
-  in place of rppd, the extracted clock generator in the top cell); each
-  stopped at some corner between 1.2 and 40 us. These trials ran on
-  scratch copies of the deck and are not kept.
+  slow_cold runs reach their end, and the fast_hot run stops at 13.2 us.
+  Other sets were tried (10 fF shunts, KLU, trapezoidal with xmu, trtol 1,
+  relaxed vntol and abstol, gmin 1e-10, ideal resistors in place of rppd,
+  the extracted clock generator in the top cell); each stopped at some
+  corner between 1.2 and 40 us. These trials ran on scratch copies of the
+  deck and are not kept.
 * The node shunts load the replica of Ci too, so the bench reads its
   current on the far side, which the shunts do not reach (150.0 fF at tt).
 * The sensor's dC part is a current dC times dV/dt taken from a 1 pF copy
@@ -233,7 +234,7 @@ Figure                                      clock_load     preset_wake
 ==========================================  =============  ===============
 corner                                      tt             slow_cold
 gain_error_pct                              88.1           0.65
-  + step / - step (%)                       88.0 / 88.1    -0.64 / -0.65
+\+ step / - step (%)                        88.0 / 88.1    -0.64 / -0.65
 wake_us                                     10.5           9.5
 strobe_early                                0              0
 va_cm_mv                                    -4.68          -0.29
@@ -243,10 +244,10 @@ vk2_v                                       0.176          0.227
 * clock_load: the 0.2 pF loads are connected while CLK is high and reset to
   VSS while it is low, and the held outputs are read at CLK's fall, as an
   ADC clocked by CLK would. It reads 88 % low, where the bench with the
-  loads on STROBE reads 2.5 % high at tt: the load joins at the start of
-  Phi2 and is read before Phi2 ends, while the conversion is still settling
-  the charge it took. The plan's estimate for this case was 13 to 20 %
-  low, for a load that is only taken at the end of Phi2.
+  loads on STROBE reads 2.5 % high at tt. The plan's estimate for an ADC
+  sampling from CLK was 13 to 20 % low; here the load joins at the start of
+  Phi2 and is read before Phi2 ends. The waveforms of this run have not
+  been taken apart yet.
 * preset_wake: PD falls 5 ns into the run with the wake counter preset to
   seven, one step short of its terminal count of eight, as the header turns
   on (review T5). The delayed internal reset clears it, and the wake takes
