@@ -109,8 +109,9 @@ from ``benches/amp_ac.sp`` and the schematic netlists into
 ``build/study/amplifier/`` and runs them at the corners of the kit (tt
 mos_tt/typ at 27 C and 1.2 V, slow_cold mos_ss/wcs at -40 C and 1.08 V,
 fast_hot mos_ff/bcs at 85 C and 1.32 V). The figures below come from the run
-at commit 3a5b349 on 2026-12-21 (a clean clone, ngspice 45, one thread a
-run). The folded cascode is the schematic of the size dictionary, so its
+at commit 9d4a0fd on 2026-12-21 (a clean clone, ngspice 45, one thread a
+run), with CH of 0.4 pF and CC of 4.9 pF in the loops of ``amp_ac``. The
+folded cascode is the schematic of the size dictionary, so its
 figures differ from the extracted ones above mainly in the UGF and the
 crossovers, which the wiring capacitance lowers.
 
@@ -157,22 +158,22 @@ resistance. The 2/4 um TG measures 16.9 kOhm at 0.6 V and 48.5 kOhm at
 =======================  ==================  ===============
 TG NMOS / PMOS W (um)    hold-loop PM (deg)  crossover (MHz)
 =======================  ==================  ===============
-0.5 / 1                  69.8                3.85
-1 / 2                    80.0                4.11
-2 / 4                    85.4                4.20
-4 / 8                    88.2                4.21
-2 / 4, B at 0.55 V       76.5                3.93
+0.5 / 1                  73.5                3.54
+1 / 2                    82.5                3.73
+2 / 4                    87.0                3.78
+4 / 8                    89.3                3.79
+2 / 4, B at 0.55 V       79.4                3.58
 =======================  ==================  ===============
 
-Run: ``make study-amplifier`` at commit 3a5b349, telescopic rival with VCMI
+Run: ``make study-amplifier`` at commit 9d4a0fd, telescopic rival with VCMI
 0.6 V, slow_cold, schematic netlist.
 
-We keep the 2/4 um TG. With the loops of the size dictionary (CH 0.5 pF, CC
-4.9 pF) the hold loop crosses over at about 4.2 MHz instead of 8.8 MHz, so
+We keep the 2/4 um TG. With the loops of the size dictionary (CH 0.4 pF, CC
+4.9 pF) the hold loop crosses over at about 3.8 MHz instead of 8.8 MHz, so
 the TG costs less phase than in the first study. There the 2/4 um TG left
 74.4 degrees at 0.6 V and 58.8 degrees at 0.55 V, which missed the 60
-degree limit. Now every size meets the limit, but the smallest TG leaves 18
-degrees less than the largest, and the 2/4 um TG loses 9 degrees when B
+degree limit. Now every size meets the limit, but the smallest TG leaves 16
+degrees less than the largest, and the 2/4 um TG loses 8 degrees when B
 drops by 50 mV.
 
 Side by side
@@ -187,15 +188,15 @@ current (uA)                       46.8    27.2    72.3    47.4    27.3    72.8
 A0 at VOCM (dB)                    56.6    59.9    54.1    50.4    55.6    31.0
 A0 at VOCM +/-0.16 V (dB)          56.4    59.6    52.2    27.9    45.3    16.1
 open-loop UGF (MHz)                41.4    34.6    48.9    38.4    33.9    30.6
-hold-loop PM (deg)                 89.1    90.1    89.4    89.0    85.4    107.2
-hold-loop crossover (MHz)          5.16    4.22    6.11    4.86    4.20    3.27
-conversion-loop PM (deg)           92.9    92.3    94.0    94.6    93.0    148.1
-conversion-loop crossover (MHz)    1.50    1.20    1.76    1.54    1.31    0.61
-input capacitance at 10 kHz (fF)   1081    1159    1003    198     189     210
+hold-loop PM (deg)                 89.5    90.6    89.9    89.9    87.0    111.9
+hold-loop crossover (MHz)          4.69    3.82    5.55    4.37    3.78    2.75
+conversion-loop PM (deg)           92.9    92.4    93.9    94.6    93.1    148.1
+conversion-loop crossover (MHz)    1.66    1.33    1.96    1.69    1.44    0.65
+input capacitance at 10 kHz (fF)   1084    1168    1004    198     189     210
 input capacitance at 10 MHz (fF)   389     414     398     83      77      91
 =================================  ======  ======  ======  ======  ======  ======
 
-Run: ``make study-amplifier`` at commit 3a5b349, schematic netlists,
+Run: ``make study-amplifier`` at commit 9d4a0fd, schematic netlists,
 telescopic with the 2/4 um TG and VCMI 0.6 V. Both decks carry the
 bench's ``.option rshunt=1e10``. The first study used 1 Tohm for the
 telescopic, whose slow_cold operating point did not converge without it.
@@ -222,7 +223,7 @@ XMN3 Vdsat (V)               0.125  0.093  0.165
 lowest saturated output (V)  0.517  0.403  0.630
 ===========================  =====  =====  =====
 
-Run: ``make study-amplifier`` at commit 3a5b349, operating point of the
+Run: ``make study-amplifier`` at commit 9d4a0fd, operating point of the
 open-loop copy of the telescopic with its outputs at VOCM 0.55 V, schematic
 netlist. The lowest saturated output is TAIL + Vdsat(XMN1) + Vdsat(XMN3).
 Vdsat is the model's own output (PSP ``vdss``), and it lies within 1.3 times
@@ -244,7 +245,7 @@ VOCM (V)    tt A0 / edge      ss A0 / edge      ff A0 / edge
 0.70        52.2 / 43.1       55.4 / 42.7       47.9 / 33.9
 ==========  ================  ================  ================
 
-Run: ``make study-amplifier`` at commit 3a5b349, telescopic with VCMI
+Run: ``make study-amplifier`` at commit 9d4a0fd, telescopic with VCMI
 0.6 V and VOCM changed, schematic netlist. All figures in dB.
 
 Pick
@@ -270,14 +271,14 @@ to keep W/L at 180 and 18 fingers.
 =========  =========  ========  =========  ========  =================
 L (um)     W (um)     tt (dB)   ss (dB)    ff (dB)   Cin 10 kHz, tt (fF)
 =========  =========  ========  =========  ========  =================
-0.5        90         56.6      59.9       54.1      1081
-0.35       63         56.0      59.3       53.3      669
-0.25       45         55.0      58.2       52.3      413
+0.5        90         56.6      59.9       54.1      1084
+0.35       63         56.0      59.3       53.3      670
+0.25       45         55.0      58.2       52.3      414
 0.18       32.4       53.4      56.5       50.8      244
 0.13       23.4       50.6      53.3       48.3      129
 =========  =========  ========  =========  ========  =================
 
-Run: ``make study-amplifier`` at commit 3a5b349, schematic netlist. Every
+Run: ``make study-amplifier`` at commit 9d4a0fd, schematic netlist. Every
 deck converged with the bench's own options. In the first study (W/L 200,
 10 fingers) the slow_cold deck at 0.13 um needed 1 Tohm of rshunt.
 
@@ -288,7 +289,7 @@ node. A fault that needs A0 under 25 dB cannot be planted through the input
 length.
 
 Note that the input capacitance falls 8.4 times between 0.5 um and 0.13 um
-while A0 drops by 6 dB at tt. At 0.25 um it is 413 fF for 1.6 dB less gain.
+while A0 drops by 6 dB at tt. At 0.25 um it is 414 fF for 1.6 dB less gain.
 Noise and offset of the shorter pair were not part of this study.
 
 Input capacitance
@@ -310,19 +311,19 @@ Cgd with overlap (fF)                     35.3    34.3    37.0    6.8
 gm_in / gm_cas                            5.26    7.27    4.72    0.73
 estimate (fF)                             476     521     486     91
 measured at 10 MHz (fF)                   389     414     398     83
-measured at 10 kHz (fF)                   1081    1159    1003    198
-fold-node gain at 10 MHz                  3.80    5.16    3.36    0.63
-fold-node gain at 10 kHz                  23.6    27.4    19.9    17.5
+measured at 10 kHz (fF)                   1084    1168    1004    198
+fold-node gain at 10 MHz                  3.80    5.16    3.36    0.64
+fold-node gain at 10 kHz                  23.7    27.6    19.9    17.5
 Cgg + gain x Cgd, 10 MHz gain (fF)        389     415     398     84
-Cgg + gain x Cgd, 10 kHz gain (fF)        1088    1178    1009    198
+Cgg + gain x Cgd, 10 kHz gain (fF)        1090    1183    1010    198
 cascode gm/gds                            24.6    30.6    21.8    16.1
 A0 over cascode gm/gds                    27.6    32.3    23.2    20.4
 conversion feedback factor, estimate      0.0298  0.0293  0.0297  0.0347
 conversion feedback factor, 10 kHz value  0.0244  0.0238  0.0250  0.0332
-A0 x feedback factor, 10 kHz value        16.6    23.6    12.6    10.9
+A0 x feedback factor, 10 kHz value        16.6    23.5    12.6    10.9
 ========================================  ======  ======  ======  ==========
 
-Run: ``make study-amplifier`` at commit 3a5b349, schematic netlists. The
+Run: ``make study-amplifier`` at commit 9d4a0fd, schematic netlists. The
 feedback factor is Ci / (Ci + C_A + CC in series with Cin) times
 CC / (CC + Cin) with the bench's Ci of 150 fF, C_A of 4 pF and CC of
 4.9 pF. It is computed from these capacitor values, not simulated.
@@ -339,7 +340,7 @@ We draw three conclusions.
   ratio is 5.3 at tt with the present cascode (XMN3 4/1 um), against 3.1 in
   the first study with XMN3 at 8/1 um.
 * Near settling the fold node follows the output through the cascode. Its
-  gain is of the order of A0 over gm/gds of XMN3 (27.6 at tt against 23.6
+  gain is of the order of A0 over gm/gds of XMN3 (27.6 at tt against 23.7
   measured). The input capacitance is then 1.08 pF, 2.3 times the estimate.
 
 With the 10 kHz value the feedback factor of the conversion loop is 0.0244
