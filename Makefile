@@ -81,6 +81,10 @@ JOBS ?= 2
 study-amplifier: build/xschem/ossa_amp.spice
 	tclsh benches/study/amplifier.tcl $(JOBS)
 
+# Reduced bench of the input common-mode loop, doc/ossa.rst, outside CI
+study-loop: build/xschem/ossa.spice
+	tclsh benches/study/loop.tcl $(JOBS)
+
 # Two transfer runs of doc/ossa.rst, outside CI
 transfer-variants: build/xschem/ossa.spice
 	tclsh benches/study/transfer_variants.tcl $(JOBS)
@@ -116,4 +120,4 @@ check:
 	@echo "stage end $$(date +%s)"
 	test ! -e build/signoff.failed
 
-.PHONY: all test signoff check draw-clkgen draw-top clkgen-reading study-amplifier transfer-variants
+.PHONY: all test signoff check draw-clkgen draw-top clkgen-reading study-amplifier study-loop transfer-variants

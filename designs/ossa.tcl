@@ -126,9 +126,15 @@ dict set design references {
 }
 
 # INPUT COMMON-MODE LOOP
-# Integrator on an amplifier with PMOS inputs at VSS level: sampling capacitors
-# on A in Phi4, reset in Phi3, so K's Phi2 level VK2 moves by -2 Cs/Cf times
-# VA,cm each period. For the wake count the amplifier follows VSS and Cf's far
+# Integrator on an amplifier with PMOS inputs whose reference input sits on
+# VCMI: sampling capacitors on A in Phi4, their A plates reset to VSS and
+# their far plates to VCMI in Phi3, so K's Phi2 level VK2 moves by -2 Cs/Cf
+# times VA,cm each period and the loop holds A at VSS. The pair keeps about
+# 0.2 V of source-drain voltage (design review P1). K's charge lands on VK2 at
+# each Phi2 start, so the output stage runs at four times the tail current to
+# settle before Phi4 ends (review Q1). MN1 and MN2 have an eighth of MN3's
+# W/L at its length, so the first stage's drains sit at one level when VK2
+# sits at VD1. For the wake count the amplifier follows VCMI and Cf's far
 # plate sits on VCMI, so VK2 starts at VCMI. Capacitors in units.
 dict set design loop {
     vk2 {0.12 0.28}
@@ -147,11 +153,11 @@ dict set design loop {
         RB   {model rppd pins {PB VSS VSS} w 0.5 l 1500 b 0 m 1}
         MPT  {model sg13_lv_pmos pins {TL PB VDDL VDD} w 2 l 2 ng 1 m 1}
         MP1  {model sg13_lv_pmos pins {D1 X TL TL} w 4 l 1 ng 1 m 1}
-        MP2  {model sg13_lv_pmos pins {D2 VSS TL TL} w 4 l 1 ng 1 m 1}
-        MN1  {model sg13_lv_nmos pins {D1 D1 VSS VSS} w 1 l 2 ng 1 m 1}
-        MN2  {model sg13_lv_nmos pins {D2 D1 VSS VSS} w 1 l 2 ng 1 m 1}
-        MN3  {model sg13_lv_nmos pins {VK2 D2 VSS VSS} w 4 l 0.5 ng 1 m 1}
-        MP3  {model sg13_lv_pmos pins {VK2 PB VDDL VDD} w 2 l 2 ng 1 m 1}
+        MP2  {model sg13_lv_pmos pins {D2 VCMI TL TL} w 4 l 1 ng 1 m 1}
+        MN1  {model sg13_lv_nmos pins {D1 D1 VSS VSS} w 2 l 2 ng 1 m 1}
+        MN2  {model sg13_lv_nmos pins {D2 D1 VSS VSS} w 2 l 2 ng 1 m 1}
+        MN3  {model sg13_lv_nmos pins {VK2 D2 VSS VSS} w 16 l 2 ng 1 m 1}
+        MP3  {model sg13_lv_pmos pins {VK2 PB VDDL VDD} w 8 l 2 ng 1 m 1}
         MND  {model sg13_lv_nmos pins {D2 PD VSS VSS} w 0.3 l 0.13 ng 1 m 1}
         MFR  {model sg13_lv_nmos pins {FR WAKEB VK2 VSS} w 1 l 0.13 ng 1 m 1}
         MFP  {model sg13_lv_nmos pins {FR WAKE VCMI VSS} w 0.3 l 0.13 ng 1 m 1}
@@ -162,7 +168,7 @@ dict set design loop {
         MSXN {model sg13_lv_nmos pins {SXN PH4 X VSS} w 0.3 l 0.13 ng 1 m 1}
         MRAP {model sg13_lv_nmos pins {SP PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
         MRAN {model sg13_lv_nmos pins {SN PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
-        MRXP {model sg13_lv_nmos pins {SXP PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
-        MRXN {model sg13_lv_nmos pins {SXN PH3 VSS VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRXP {model sg13_lv_nmos pins {SXP PH3 VCMI VSS} w 0.3 l 0.13 ng 1 m 1}
+        MRXN {model sg13_lv_nmos pins {SXN PH3 VCMI VSS} w 0.3 l 0.13 ng 1 m 1}
     }
 }

@@ -379,7 +379,8 @@ Open points
   tt, 23 mV low at slow_cold and 14 mV high at fast_hot, because VBREF differs
   from the VCMFB level the loads need. It was not measured again for the
   final sizing, and the range figures assume the outputs centred on VOCM.
-  The transfer bench of the whole block will show it.
+  The transfer bench of the whole block prints the output common mode at
+  its last STROBE fall (``out_cm_v``, ``doc/ossa.rst``).
 
 Runs
 ----

@@ -91,7 +91,9 @@ Sizing
 
 The hold-loop time constants are 1/(2 pi f) at the hold-loop crossover of
 amp_ac on the extracted amplifier (``doc/amplifier.rst``): 39, 46 and 33 ns
-at tt, slow_cold and fast_hot.
+at tt, slow_cold and fast_hot. They were read with CH of 10 units (0.5 pF).
+CH is now 8 units (0.4 pF, ``doc/ossa_analysis.rst``); the window figures of
+this note were not worked again with it (``lodica:review:phi3_end``).
 
 Timing and currents
 -------------------

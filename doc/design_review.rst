@@ -3,7 +3,8 @@ Design review
 
 Rows R1 to R13 are the findings of the design review that came with the
 plan. Two further cases (S1, S2) came from a second reading of the plan
-against the specification, in which nothing was simulated. Each row gives the failing case, its severity, the
+against the specification, in which nothing was simulated. Rows T1 to T5
+are the cases of the plan's second review. Each row gives the failing case, its severity, the
 fix and the test or run that covers it. Where no test covers a row yet, it
 says so, and the open part stands in ``signoff/pending``.
 
@@ -168,6 +169,67 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        VA,cm from LODICA's own loop model, none from the run (tests
        top-transfer-*). The extracted parasitics wait for the top layout
        (``lodica:review:prediction_inputs``).
+   * - T1
+     - Ccomp equal to the 905 fF sensor needs a K step of 0.548 V at cap wcs
+       and 0.670 V at cap bcs. Stepped down from VREF, K would need -70 mV
+       at fast_hot, the loop stops at VSS, and VA,cm stays at 21, 12.9 and
+       9.2 mV for 0.5, 2.2 and 4 pF of parasitic.
+     - serious
+     - K at VREF in Phi1 and at a loop-set VK2 in Phi2, Ccomp of about 24
+       units, the loop's range stated, VK2 printed by the benches.
+     - ``ossa_loop`` sets VK2 and LODICA picks 27 units, VK2 at 0.154 to
+       0.234 V over the cap corners (test top-loop-vk2, ``doc/ossa.rst``).
+       The transfer bench prints VK2 at three corners (ossa_vk2_range row).
+       The pcrr bench at fast_hot with 0.5 and 4 pF is not built yet.
+   * - T2
+     - Phi2 recovery at slow_cold and 4 pF with the settled input
+       capacitance of 1.1 pF and 0.5 pF of load: 1.42 % at the end of Phi2
+       against 0.14 % at 0.5 pF, a parasitic shift of 1.28 %.
+     - serious
+     - A recovery budget of at most 0.4 % at slow_cold and 4 pF. LODICA
+       chooses CH, CC and the input current from its settling model of both
+       phases.
+     - LODICA's settling model keeps CH at the largest count within the
+       budget: 8 units, 0.38 % (tests pick-5 to pick-8,
+       ``doc/ossa_analysis.rst``). CC stays at 98 units and the input
+       current is unchanged. The pcrr bench that checks the model against
+       the schematic is not built yet.
+   * - T3
+     - STROBE pulses during the wake count and the first conversions, and PM
+       returning inside Phi3 puts charge on A while STROBE is high. The
+       output is off 1.07 % 5 ns after STROBE rises.
+     - moderate
+     - STROBE low in power-down, during the wake count and the first
+       conversions. The output is read at STROBE's fall, and PM and K are
+       back before Phi3 rises.
+     - The clock generator holds STROBE low until the fifth held output
+       (clk_strobe_start row), and PM and K fall on one edge inside Phi1
+       before Phi3 (``doc/ossa.rst``, Phases). The transfer bench reads the
+       output at STROBE's fall and counts STROBE pulses before the output is
+       valid (ossa_strobe_early row, three corners).
+   * - T4
+     - K through 1 kOhm and PM through 5 kOhm pull VA,cm to -170 mV at the
+       start of Phi2, and the off A switches then conduct. The opposite skew
+       lifts B by 0.18 V at slow_cold.
+     - moderate
+     - K and PM on the same edges through matched drivers. Benches print the
+       least VA,cm and the greatest V(B) in Phi2.
+     - PM and K switch on one timing signal, and the transfer bench prints
+       the least VA,cm and the greatest V(B) in the last Phi2. K's Phi2 level
+       comes from the integrator alone, so K does not follow PM's edge
+       (review P2 below, ``lodica:review:k_drive``).
+   * - T5
+     - Started at its terminal count the wake counter skips the reset count,
+       and the wake takes about 24 us against 15 us. PM and K were not held
+       in power-down.
+     - moderate
+     - Counter and latches released by a delayed internal PD once the
+       header's rail is up. PM and K at VSS in power-down.
+     - The clock generator's delayed reset (``doc/clkgen.rst``), and PM and
+       K held at VSS in power-down (``doc/ossa.rst``, Phases). The run with
+       the counter preset one step short of its terminal count at PD's
+       release wakes in 9.5 us at slow_cold (``make transfer-variants``,
+       ``doc/ossa.rst``).
 
 Findings of the amplifier work
 ------------------------------
@@ -403,7 +465,14 @@ to P7 are its findings; none is fixed yet, and each stands in
        drain levels, and size the pair or compensate its offset for under
        1 mV at three sigma. A mismatch transfer run at fast_hot must print
        VA,cm.
-     - Not fixed (``lodica:review:loop_offset``).
+     - The pair's reference input and the sampling capacitors' far-plate
+       reset now sit on VCMI, and the first stage's loads match the output
+       stage's current density. With the first sizing of that change the
+       reviewer read 236 to 297 mV from source to drain on the pair and
+       -0.38 to -0.50 mV of systematic offset (rows Q1 to Q4 below); the
+       output stage was then sized up for Q1. The transfer bench prints
+       VA,cm at three corners (ossa_va_cm row). The mismatch part is row Q2
+       (``lodica:review:loop_mismatch``); no mismatch transfer run exists.
    * - P2
      - In Phi2 K is driven only by the integrator's 2 uA output stage, so
        it no longer steps on PM's edge (case T4): VA,cm peaks at +259 and
@@ -458,7 +527,12 @@ to P7 are its findings; none is fixed yet, and each stands in
      - Change the Schmitt trigger so that its schematic simulates, or find
        the model's fault; until then the bench runs with node shunts and
        second-order Gear (``doc/ossa.rst``).
-     - ``lodica:review:schmitt_timestep``.
+     - Not fixed (``lodica:review:schmitt_timestep``). Later scratch runs
+       of the whole top cell found stops at other sharp edges too, with
+       the Schmitt triggers' feedback devices removed, with PM driven by an
+       ideal source, with ideal resistors for rppd, with ideal capacitors
+       for the MOS capacitors, and with any one sub-cell other than the
+       clock generator removed (``doc/ossa.rst``, Simulation notes).
 
 Cases that the reviewer found fine: the loop's error shrinks by 0.3 to 0.55
 a period without overshoot at every corner and parasitic, the preset leaves
@@ -467,3 +541,138 @@ the 27 units holds, A is within 0.22 mV of VSS at the end of Phi1, the
 amplifier's tail keeps about 0.3 V with B at 0.35 V, the static references
 are 0.493, 0.548 and 0.602 V (VOCM) and 0.135, 0.149 and 0.164 V (VCMI),
 and the loop and references draw 27 nA in power-down at fast_hot.
+
+Review of the loop's reference change
+-------------------------------------
+
+Fix P1 moved the loop amplifier's reference input and the sampling
+capacitors' far-plate reset from VSS to VCMI, and gave MN1 and MN2 half of
+MN3's W/L at MN3's length (w 2, l 0.5 um). A fresh reviewer with the
+requirements and that change ran the loop amplifier's operating point and
+offset sweep at three corners, 200 mismatch samples at tt, its loop gain,
+and a reduced transient bench of ``ossa_loop`` and ``ossa_references`` with
+ideal phases. That reduced bench is now ``make study-loop``
+(``benches/study/loop.tcl``, ``doc/ossa.rst``); the reviewer's own decks were
+scratch files and are not kept. Rows Q1 to Q4 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The integrator is not settled when Phi4 ends. K's 1.08 pC lands on
+       VK2 at the start of Phi2, VK2 jumps to 0.281 V and falls to 0.136 V,
+       and only MP3's 1.6 uA pulls it back, so X is still 5.7 mV off when
+       Phi4 ends. VA,cm reads +3.61 mV at tt and 2 pF, +2.58 mV at
+       slow_cold; with K fed from an ideal copy of VK2 it reads -0.39 mV.
+     - serious
+     - Drive K from a separate buffer, or take most of K's charge off the
+       loop (review P2), or give the output stage more pull-up.
+     - The output stage now runs at four times the tail current (MP3
+       w 8 um, MN3 w 16 um at l 2 um, MN1 and MN2 at l 2 um). The reduced
+       bench (``make study-loop``) reads VA,cm within 1.75 mV at three
+       corners and 0.5, 2.2 and 4 pF (``doc/ossa.rst``); the transfer bench
+       prints it on the whole cell (ossa_va_cm row). The split of Ccomp
+       (rows K1 to K3 below) was not built.
+   * - Q2
+     - The loop drives VA,cm to the amplifier's offset, so mismatch goes
+       straight into VA,cm. With MN1 and MN2 at w 2, l 0.5 um the offset
+       has a sigma of 7.26 mV at tt (200 samples), against 3.43 mV with the
+       earlier w 1, l 2 um loads; the hand figure from the kit's Pelgrom
+       coefficients is 7.2 mV.
+     - serious
+     - Auto-zero the loop amplifier in Phi3 (X to VK2, Cf's far plate
+       floating, the sampling capacitors' far plates on X), which leaves
+       only the change of the offset with VK2.
+     - Not fixed. MN1 and MN2 went to w 2, l 2 um and MN3 to l 2 um, which
+       keeps the drains matched and doubles the loads' area; the auto-zero
+       is an architecture change and waits for its own review
+       (``lodica:review:loop_mismatch``).
+   * - Q3
+     - LODICA's offset model has the wrong sign and about 300 times the
+       gain of the circuit's. The offset comes from MN3's drain-induced
+       barrier lowering, D2 sitting 5.9 mV below D1 with VK2 below VD1, so
+       Vos = (VD2 - VD1)/A1: -0.44, -0.38 and -0.50 mV at tt, slow_cold and
+       fast_hot, where the model gave +0.39, +0.63 and +0.10 mV.
+     - moderate
+     - Take gds at the devices' own drain voltages and the (VD2 - VD1)/A1
+       form.
+     - Not fixed; the model's figure stays within 2 mV either way
+       (``lodica:review:loop_model``).
+   * - Q4
+     - Charge injection of the X-side switches adds +0.35 mV at tt
+       (+3.61 mV against +3.26 mV with ideal switches).
+     - minor
+     - The auto-zero of Q2 also cancels the part that repeats each period.
+     - Not fixed (with Q2).
+
+Cases that the reviewer found fine: the pair keeps 273, 236 and 297 mV
+from source to drain against Vdsat of 123, 95 and 147 mV (tt, slow_cold,
+fast_hot); the tail has 0.479 V at slow_cold; the preset leaves VK2 within
+0.24 mV of VCMI at the end of the wake count; the loop converges within
+about 10 periods at every case run; the phase margin with K on VK2 is 39 to
+42.5 degrees and 49 to 56 degrees in Phi4; VCMI moves by 0.25 mV in Phi3
+and by 1.5 to 2.3 mV in the first period after the wake count.
+
+Review of a split of Ccomp
+--------------------------
+
+For review P2 we proposed to split each side's Ccomp into 16 units on a plate
+KS, stepped from VREF to VSS by a TG and an NMOS gated by K's NOR gate and
+its inverter, and 11 units on K, trimmed by the loop, so that the loop's
+charge per period falls from 1.08 pC to 0.13 to 0.22 pC. A fresh reviewer
+with the requirements and that change ran a reduced bench with ideal phases
+at three corners and 0.5, 2.2 and 4 pF, a DC sweep of the loop amplifier and
+a power-down operating point. Its decks were scratch files and are not kept.
+The split was not built; rows K1 to K3 stand for the next attempt, and
+review P2 stays open (``lodica:review:k_drive``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - KS does not step with PM. Its low switch comes two gates after PM's
+       timing signal, so PM's TG is 6 to 11 ns ahead, and A peaks at +136
+       to +186 mV early in Phi2 at 0.5 pF (+173 to +208 mV for the single
+       K), B rising by 115 to 152 mV. A wider low switch at slow_cold runs
+       ahead of PM's slow TG tail, and A dips to -72 mV.
+     - serious
+     - Drive PM's TG and KS's switches from the same nets or equal delays,
+       set both time constants with matched series resistors, and size KS
+       never faster than PM.
+     - Not built (``lodica:review:k_drive``).
+   * - K2
+     - The preset leaves the trim level at VCMI, 0.2 to 0.4 V below where
+       it must settle, and with 11 trim units the loop closes about 25 %
+       of the error a period: VA,cm is still -6 to -9 mV at the fifth
+       period after the wake count.
+     - serious
+     - Preset Cf's far plate from a divider tap near 0.48 V during the wake
+       count.
+     - Not built.
+   * - K3
+     - The loop amplifier balances with its output near 0.10 to 0.11 V.
+       Held at the trim level of 0.38 to 0.57 V it needs -1.16 to -1.74 mV
+       of offset, and VA,cm settles at -2.06 to -2.62 mV at tt and
+       fast_hot.
+     - serious
+     - Balance the second stage near 0.45 V, or raise the DC gain to about
+       1500.
+     - Not built.
+
+Cases that the reviewer found fine: the trim level settles at 0.35 to
+0.57 V, within 30 mV of the charge balance; the loop's range keeps at least
+0.25 V of margin at every corner; the loop's sign holds; PM, K and KS sit
+within 1 uV of VSS in power-down. The reviewer would take 15 and 12 units,
+which centres the trim level in the loop's range.

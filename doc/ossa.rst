@@ -119,22 +119,32 @@ plan's 0.10 to 0.19 V is met by no whole count at every corner (24 units give
 above VSS.
 
 The loop is a switched-capacitor integrator on a two-stage amplifier with
-PMOS inputs at VSS level. In Phi4 a sampling capacitor of 4 units on each A
-is connected to the integrator's summing node, and in Phi3 both its plates
-are reset to VSS, so each period VK2 moves by -(2 Cs/Cf) VA,cm with Cf of
-2 units. The integrator's output drives K through the K-low switch, and the
-second stage's NMOS takes K's charge at each Phi2 start. For the wake count
-the amplifier follows VSS and Cf's far plate sits on VCMI, so VK2 starts
-from VCMI when the count ends. We state the loop's output range as 0 to
-0.9 V: the NMOS output stage pulls to VSS, and its PMOS load from the rail
-behind the header needs some 0.2 V at slow_cold's 1.08 V. The range was not
-swept. The ossa_vk2_range row holds VK2 at least 0.1 V inside it.
+PMOS inputs whose reference input sits on VCMI. In Phi4 a sampling
+capacitor of 4 units on each A is connected to the integrator's summing node
+X. In Phi3 its A plate is reset to VSS and its far plate to VCMI, so each
+period VK2 moves by -(2 Cs/Cf) (VA,cm - Vos) with Cf of 2 units, and the loop
+holds VA,cm at the amplifier's input offset Vos. With the pair's gates at
+VCMI the pair keeps about 0.2 V from source to drain. The integrator's
+output drives K through the K-low switch, so K's charge (about 1.1 pC) lands
+on VK2 at each Phi2 start. The output stage therefore runs at four times the
+tail current (MP3 8/2 um against the tail's 2/2 um), and the integrator
+settles before Phi4 ends (review Q1). The first stage's NMOS loads have an
+eighth of the W/L of the output stage's NMOS at the same length (2 um), so
+the stages balance when VK2 sits at the diode's level. For the wake count the amplifier follows VCMI and
+Cf's far plate sits on VCMI, so VK2 starts from VCMI when the count ends. We
+state the loop's output range as 0 to 0.9 V: the NMOS output stage pulls to
+VSS, and its PMOS load from the rail behind the header needs some 0.2 V at
+slow_cold's 1.08 V. The range was not swept. The ossa_vk2_range row holds VK2
+at least 0.1 V inside it.
 
-LODICA's loop model (``lodica::top::loop_model``) takes VA,cm at the end of
-Phi4 as VK2 over the integrator's DC gain, the two stages' gm/gds at gm/ID 20
-from the tables over four: 0.56 mV at tt, 0.76 mV at slow_cold and 0.41 mV
-at fast_hot. This VA,cm enters ``lodica predict ossa`` in the transfer
-bench's post script.
+LODICA's loop model (``lodica::top::loop_model``) takes Vos as the offset
+that holds VK2 away from the diode's level VD1, (VD1 - VK2) over the DC gain.
+Each stage's gain is gm over the sum of its two devices' gds at gm/ID 20
+from the tables. It gives +0.10 mV at tt, +0.23 mV at slow_cold and
+-0.04 mV at fast_hot (gains of 554, 563 and 478). This VA,cm enters
+``lodica predict ossa`` in the transfer bench's post script. The review of
+the loop found the offset's form and sign different (row Q3 of
+``doc/design_review.rst``).
 
 PM is driven between VREF (TG, gate PM timing) and VSS (NMOS), K between
 VREF (TG) and VK2 (NMOS), both from the clock generator's PM timing signal,
@@ -152,76 +162,101 @@ eight periods with Phi3 and Phi4 running and the outputs at VOCM. Then
 conversions start, the input common-mode loop settles from its preset, and
 STROBE starts with the fifth held output.
 
-In the transfer runs the held output (read at each fall of Phi3) last
-enters its 1 % band 10.5 us after PD falls at tt and 9.5 us at slow_cold,
-with no STROBE pulse before that. The first STROBE rises at 13.2 us, with
-the fifth held output.
+In the slow_cold transfer run the held output (read at each fall of Phi3)
+last enters its 1 % band 12.5 us after PD falls, with no STROBE pulse before
+that. The first STROBE rises at 13.2 us, with the fifth held output. The tt
+and fast_hot runs stop before their figures are read.
 
 Results on the schematic
 ------------------------
 
 The transfer bench (``benches/transfer.sp``) releases PD at 1 us with dC of
-+40 fF and then steps dC to 0, +40, 0, -40, 0 and +40 fF, nine periods
-apart, each step in Phi1 while PM and A sit at VSS. It reads the held output
-at STROBE's fall with 0.2 pF on each output switched by STROBE (reset to VSS
-while STROBE is low), takes Videal from Ci as the kit's MIM model gives it
-on a replica in the same run, and prints the figures below. Its post script
++40 fF and then steps dC to 0, +40, 0 and -40 fF, nine periods apart, each
+step in Phi1 while PM and A sit at VSS. It reads the held output at STROBE's
+fall with 0.2 pF on each output switched by STROBE (reset to VSS while
+STROBE is low), takes Videal from Ci as the kit's MIM model gives it on a
+replica in the same run, and prints the figures below. It also reads the
+same steps at the end of the Phi2 before each of those falls, which tells
+the conversion's error from what the hold phase adds. Its post script
 (``benches/transfer_post.tcl``) divides ``lodica predict ossa`` at the run's
 corner, with VA,cm from LODICA's loop model, by the simulated gain error.
 
-=========================================  =============  =============  ======================
-Figure                                     tt             slow_cold      fast_hot
-=========================================  =============  =============  ======================
-gain_error_pct, limit 2                    2.53           0.65           run stops at 13.2 us
-\+ step / - step (%, output high)          -2.35 / -2.53  -0.64 / -0.65
-predicted_ratio, limit 0.667 to 1.5        0.104          0.485
-LODICA's prediction (%, output low)        0.263          0.314
-wake_us, limit 15                          10.5           9.5
-active_ua, limit 120                       63.1           39.5
-steps_to_90pct (stretch), limit 3          1              1
-va_cm_mv, own limit 2 in magnitude         -4.68          -0.31
-least VA,cm inside the last Phi2 (mV)      -15.7          -15.8
-greatest V(B) inside the last Phi2 (V)     0.287          0.255
-vk2_v, own limit 0.1 to 0.8                0.177          0.227
-strobe_early, own limit 0                  0              0
-Ci of the replica (fF)                     150.0          164.7
-=========================================  =============  =============  ======================
+=========================================  ===================  ==============  ===================
+Figure                                     tt                   slow_cold       fast_hot
+=========================================  ===================  ==============  ===================
+gain_error_pct, limit 2                    run stops at 5.2 us  1.54            run stops at 21.7 us
+\+ step / - step (%, output low)                                1.38 / 1.54
+the same at the end of Phi2 (%)                                 0.16 / 0.33
+predicted_ratio, limit 0.667 to 1.5                             0.146
+LODICA's prediction (%, output low)                             0.225
+wake_us, limit 15                                               12.5
+active_ua, limit 120                                            42.5
+steps_to_90pct (stretch), limit 3                               1
+va_cm_mv, own limit 2 in magnitude                              +2.60
+LODICA's loop model, VA,cm (mV)            +0.10                +0.23           -0.04
+least VA,cm inside the last Phi2 (mV)                           -30.2
+greatest V(B) inside the last Phi2 (V)                          0.253
+vk2_v, own limit 0.1 to 0.8                                     0.237
+strobe_early, own limit 0                                       0
+output common mode at STROBE's fall (V)                         0.538
+Ci of the replica (fF)                                          164.7
+=========================================  ===================  ==============  ===================
 
 Run: ``signoff sim signoff/ossa.toml transfer --corner CORNER --schematic``
-on the tree of this note's commit, one ngspice thread a run (31 min at tt
-and at slow_cold; the fast_hot run stopped after 5 min). ``signoff run``
-in CI makes the same runs.
+on the tree of this note's commit, one ngspice thread a run (2.5 min to
+the stop at tt, 27 min at slow_cold, 11 min to the stop at fast_hot, with
+eight runs sharing the machine's cores). ``signoff run`` in CI makes the
+same runs, and ngspice repeats them to the last digit.
 
-The schematic misses the gain error at tt, and the output reads high, not
-low: 2.35 % on the step to +40 fF and 2.53 % on the step to -40 fF. VA,cm
-at the end of Phi2 is -4.68 mV there, which alone raises the output by
-0.78 % (VR - VA,cm against VR). The rest comes with the loop's other
-faults that the review found (P1 and P2 of ``doc/design_review.rst``): K is
-driven only by the integrator in Phi2, so it does not step on PM's edge and
-VA,cm swings far from VSS early in Phi2. At slow_cold the loop's offset is
-small (-0.31 mV) and the error is 0.65 %. LODICA's
-prediction (+0.26 and +0.31 %, output low) holds none of these terms, so
-its ratio is 0.10 and 0.49.
+At slow_cold the conversion itself is close to LODICA's figure: 0.16 and
+0.33 % at the end of Phi2 against its 0.22 %. The hold phase then loses
+another 1.2 % before STROBE falls. Review P4 found that the 0.2 pF loads,
+reset to VSS while STROBE is low, are not settled when STROBE falls at
+slow_cold (0.26 % on the first sizing of the loop), and review N1 that C2's
+switches inject charge when Phi3 ends; no run yet tells these apart.
+LODICA's prediction has no term for the hold phase, so the ratio is 0.146. VA,cm reads +2.60 mV
+against LODICA's +0.23 mV: the integrator is still settling from K's charge
+when Phi4 ends (review Q1), less than before the output stage was sized up
+but still over the 2 mV of the own row.
 
 Simulation notes
 ----------------
 
-* The clock generator's schematic does not simulate on its own for long:
-  its Schmitt triggers stop ngspice with "timestep too small" at an edge
-  (review P7, ``doc/design_review.rst``). The bench therefore puts 20 fF on
-  every node (``.option cshunt``), 1 Tohm to ground, second-order Gear and
-  a reltol of 3e-4, and a step limit of 2 ns. With these the tt and
-  slow_cold runs reach their end, and the fast_hot run stops at 13.2 us.
-  Other sets were tried (10 fF shunts, KLU, trapezoidal with xmu, trtol 1,
-  relaxed vntol and abstol, gmin 1e-10, ideal resistors in place of rppd,
-  the extracted clock generator in the top cell); each stopped at some
-  corner between 1.2 and 40 us. These trials ran on scratch copies of the
-  deck and are not kept.
-* The node shunts load the replica of Ci too, so the bench reads its
-  current on the far side, which the shunts do not reach (150.0 fF at tt).
+* The clock generator's schematic does not simulate for long inside the top
+  cell. ngspice stops with "timestep too small" at a sharp edge (a Schmitt
+  trigger flipping 0.15 us after CLK falls, or a CLK edge), and names
+  whichever node the deck declares first that no source drives (``pm`` in
+  the transfer bench, ``na`` in the minimal deck of review P7), so the
+  whole solution fails there, not one node. Which edge stops a run changes
+  with every option, netlist and corner, and the run is otherwise
+  reproducible to the last digit.
+* The bench puts 20 fF on every node (``.option cshunt``), 1 Tohm to ground,
+  second-order Gear, a reltol of 3e-4 and a step limit of 2 ns. Scratch
+  copies of the deck (not kept) also stopped with each of these changed:
+  itl4 of 100, vntol of 10 uV, first-order Gear, reltol of 1e-3 or 1e-4,
+  100 fF shunts, newtrunc, the trapezoidal method, a step limit of 10 ns or
+  none, 2 ns CLK edges, and a charge tolerance of 0.1 fC. The last let one
+  fast_hot run finish, but at slow_cold it read the held output 1.4 % lower
+  on the -40 fF step than the default tolerance (2.92 against 1.54 %, with
+  0.33 % at the end of Phi2 in both), so the bench keeps the default. They also stopped
+  with the Schmitt triggers' feedback devices removed, with PM driven by an
+  ideal source, with ideal resistors for every rppd, with ideal capacitors
+  for the MOS capacitors, and with the amplifier, the loop, the switches or
+  the references left out. A second transient after a stop, in the same
+  deck, is no way round it: signoff reads the first stop in the log and
+  gives no figure.
+* The node shunts load every node the bench drives, so the bench reads
+  the currents of the Ci replica and of the sensor's 1 pF copies on their
+  grounded sides, which the shunts do not reach (150.0 fF at tt for Ci).
+  Read on the driven side, the copies took 20 fF more and made dC 2 % too
+  large; test bench-sensor-1 holds the sensor at 945 and 865 fF, and
+  bench-sensor-2 plants the old reading, which gives 1.02.
 * The sensor's dC part is a current dC times dV/dt taken from a 1 pF copy
   of the voltage across the sensor, so dC changes with no voltage across it
   and with no alter of the deck.
+* The plan's sequence ends with two more steps (0 and +40 fF) that no row
+  reads. The bench stops after the -40 fF step, at 53.3 us, to cut its time
+  and its edges by a quarter.
 
 Runs outside CI
 ---------------

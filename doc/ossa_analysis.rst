@@ -282,9 +282,11 @@ Prediction of the held output
 
 ``lodica predict ossa --corner NAME`` prints the terms above for one corner
 and ``predicted_error_pct``. The VA,cm term and the A-to-output coupling are
-inputs (``--va-cm``, ``--coupling``), zero by default. Zero VA,cm stands for
-the integrating input loop, which is not built yet. Zero coupling is right
-for a schematic. ``--cp`` sets the input parasitic (nominal 2.214 pF).
+inputs (``--va-cm``, ``--coupling``), zero by default. The transfer bench's
+post script passes in VA,cm from LODICA's model of the input common-mode loop
+(``lodica::top::loop_model``, ``doc/ossa.rst``). Zero coupling is right for a
+schematic. ``--cp`` sets the input parasitic (nominal 2.214 pF). The table
+below is with VA,cm and the coupling at zero.
 
 =========  ===================================
 Corner     predicted_error_pct, nominal Cp

@@ -273,17 +273,33 @@ proc lodica::top::size {design net_sizes} {
 
 # INPUT COMMON-MODE LOOP MODEL
 
-# The integrator holds VA,cm at the end of Phi4 at its amplifier's virtual
-# ground, which sits VK2 over the amplifier's DC gain off VSS; K itself moves
-# to VK2 = VREF - VR C_rest / Ccomp. The gain is the two stages' gm/gds at
-# gm/ID 20 from the tables, each stage loaded by a like device.
-# Returns {vk2 gain va_cm}.
+# Table figures of the loop device NAME at gm/ID 20 and VDS
+proc lodica::top::LoopDevice {devices name corner vds} {
+    set device [dict get $devices $name]
+    return [lodica::gmid::lookup [dict get $device model] $corner 20 [dict get $device l] $vds]
+}
+
+# Gain of a stage whose two devices carry one current at one gm/ID
+proc lodica::top::Stage {gm_gds load_gm_gds} {
+    return [expr {1.0 / (1.0 / $gm_gds + 1.0 / $load_gm_gds)}]
+}
+
+# The integrator holds VA,cm at the end of Phi4 at its amplifier's input
+# offset. K moves to VK2 = VREF - VR C_rest / Ccomp in Phi2. MN3 mirrors MN1,
+# so the two stages balance with VK2 at the diode's level VD1; holding VK2
+# anywhere else takes an input offset of (VD1 - VK2) over the DC gain (a
+# lower X raises the output). Each stage's gain is gm over the sum of its two
+# devices' gds, all at gm/ID 20 from the tables, where a stage's devices carry
+# one current. Returns {vk2 vd1 gain va_cm}.
 proc lodica::top::loop_model {design net_sizes corner} {
     set devices [dict get [lodica::size::get $design loop] devices]
     set units [dict get $net_sizes CKP m]
     set vk2 [dict get [lodica::size::vk2_levels $design $units] $corner]
-    set first [dict get [lodica::gmid::lookup sg13_lv_pmos $corner 20 [dict get $devices MP1 l] 0.2] gm_gds]
-    set second [dict get [lodica::gmid::lookup sg13_lv_nmos $corner 20 [dict get $devices MN3 l] $vk2] gm_gds]
-    set gain [expr {$first * $second / 4.0}]
-    return [dict create vk2 $vk2 gain $gain va_cm [expr {$vk2 / $gain}]]
+    set diode [lodica::gmid::lookup sg13_lv_nmos $corner 20 [dict get $devices MN1 l] 0.3]
+    set vd1 [dict get $diode vgs]
+    set first [Stage [dict get [LoopDevice $devices MP1 $corner 0.2] gm_gds] [dict get $diode gm_gds]]
+    set second [Stage [dict get [LoopDevice $devices MN3 $corner $vk2] gm_gds] \
+        [dict get [LoopDevice $devices MP3 $corner 0.5] gm_gds]]
+    set gain [expr {$first * $second}]
+    return [dict create vk2 $vk2 vd1 $vd1 gain $gain va_cm [expr {($vd1 - $vk2) / $gain}]]
 }

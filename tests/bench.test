@@ -71,4 +71,70 @@ test bench-3 {loop margins against a loop broken on a replica load} -body {
         [expr {abs([dict get $bench ugf_convert_mhz] / [dict get $reference ref_ugf_convert] - 1) < 0.02}]
 } -result {1 1 1 1}
 
+# SENSOR OF THE TRANSFER BENCH
+# The sensor block and the .option line of benches/transfer.sp, with PM on a
+# 1 V ramp over 100 ns and each stator held at 0 V by a source whose current
+# is read. PLANT, if given, is a string map applied to a copy of the bench.
+proc ::benchtest::sensor {{plant {}}} {
+    variable root
+    set fh [open [file join $root benches transfer.sp]]
+    set text [read $fh]
+    close $fh
+    if {$plant ne ""} {
+        set planted [string map $plant $text]
+        if {$planted eq $text} {
+            error "benchtest: the planted patch matched nothing"
+        }
+        set text $planted
+    }
+    if {![regexp {\n\* SENSOR[^\n]*\n(.*?)\n\* PAD} $text -> sensor]} {
+        error "benchtest: no SENSOR block in benches/transfer.sp"
+    }
+    if {![regexp -line {^\.option cshunt.*$} $text options]} {
+        error "benchtest: no .option cshunt line in benches/transfer.sp"
+    }
+    set body [join [list \
+        ".param c_rest=905f dc_full=40f t1=20.3u seg=9u dcv=40" \
+        "Vpm pm 0 PWL(0 0 100n 0 200n 1)" \
+        "Vinp inp 0 0" "Vinn inn 0 0" $sensor $options \
+        ".control" "tran 1n 250n" \
+        "meas tran ip find i(vinp) at=150n" "meas tran in find i(vinn) at=150n" \
+        {echo "cp_ff = $&ip"} {echo "cn_ff = $&in"} ".endc" ".end"] \n]
+    set dir [lodica::kit::run_folder [lodica::build tests bench_sensor]]
+    set fh [open [file join $dir deck.sp] w]
+    puts $fh "transfer bench sensor\n$body"
+    close $fh
+    set out [lodica::kit::ngspice $dir deck.sp]
+    set figures [dict create]
+    foreach key {cp_ff cn_ff} {
+        if {![regexp -line "^$key = (-?\[0-9.\]+(?:\[eE\]\[-+\]?\[0-9\]+)?)\$" $out -> value]} {
+            error "benchtest: the sensor deck printed no $key"
+        }
+        # PM's ramp of 1e7 V/s pushes I = C 1e7 through the sensor into the
+        # stator's source
+        dict set figures $key [expr {$value / 1e7 * 1e15}]
+    }
+    return $figures
+}
+
+test bench-sensor-1 {the sensor of the transfer bench is 905 + 40 and 905 - 40 fF} -body {
+    set c [::benchtest::sensor]
+    list [format %.2f [dict get $c cp_ff]] [format %.2f [dict get $c cn_ff]]
+} -result {945.00 865.00}
+
+# Deliberate test bug: the copy's current read on its driven side, where the
+# node shunt of .option cshunt adds 20 fF to the 1 pF copy
+test bench-sensor-2 {reading the copy on its driven side makes dC 2 % large} -body {
+    set c [::benchtest::sensor {"Ccp cp cpc 1p\nVcp cpc 0 0" "Vcp cp cpc 0\nCcp cpc 0 1p"}]
+    format %.2f [expr {([dict get $c cp_ff] - 905) / 40}]
+} -result 1.02
+
+test bench-sensor-3 {a bench without the sensor heading fails} -body {
+    ::benchtest::sensor {"* SENSOR" "* STATORS"}
+} -returnCodes error -result {benchtest: no SENSOR block in benches/transfer.sp}
+
+test bench-sensor-4 {a garbled sensor source fails} -body {
+    ::benchtest::sensor {"Bdp pm inp I=" "Bdp pm inp Q="}
+} -returnCodes error -match glob -result {lodica: ngspice failed*}
+
 cleanupTests

@@ -149,7 +149,7 @@ test variants-clock-1 {the clock variant switches and reads the loads by CLK, no
     set text [variants::clock_load]
     list [regexp -all {tanh\(20\*\(v\(clk\)} $text] [regexp -all {when v\(clk\)=\$&th fall=} $text] \
         [regexp -all {tanh\(20\*\(v\(strobe\)} $text] [regexp -line {^\.lib cornerMOSlv.lib mos_tt$} $text]
-} -result {4 5 0 1}
+} -result {4 10 0 1}
 
 test variants-preset-1 {the preset variant releases PD at 5 ns with the counter at seven, at slow_cold} -body {
     set text [variants::preset_wake]

@@ -209,19 +209,36 @@ test top-loop-vk2 {VK2 against the worked figure at tt, from the CKP count} -bod
         [format %.5f [dict get [lodica::top::loop_model $::toptest::design $thirty tt] vk2]]
 } -result {0.19772 0.23795}
 
-# MP1 at L 1 um and VDS 0.2 V, MN3 at L 0.5 um and VDS at VK2, both at gm/ID 20
-test top-loop-gain {gain is the MP1 and MN3 table gm/gds over 4, VA,cm is VK2 over it} -body {
+# Stage gains 1/(1/(gm/gds) + 1/(gm/gds)) from the tables at gm/ID 20: MP1
+# (L 1 um, VDS 0.2 V) with MN1 (L 2 um, VDS 0.3 V), MN3 (L 2 um, VDS at VK2)
+# with MP3 (L 2 um, VDS 0.5 V); VA,cm is (VD1 - VK2) over their product, VD1
+# the VGS of MN1 there
+test top-loop-gain {gain and VA,cm against the table figures, worked in the test} -body {
     set result {}
     foreach corner {tt slow_cold} {
         set model [lodica::top::loop_model $::toptest::design $::toptest::net $corner]
         set vk2 [dict get $model vk2]
-        set first [dict get [lodica::gmid::lookup sg13_lv_pmos $corner 20 1 0.2] gm_gds]
-        set second [dict get [lodica::gmid::lookup sg13_lv_nmos $corner 20 0.5 $vk2] gm_gds]
-        lappend result [::toptest::near [dict get $model gain] [expr {$first * $second / 4.0}] 1e-12] \
-            [::toptest::near [dict get $model va_cm] [expr {$vk2 / [dict get $model gain]}] 1e-12]
+        set p1 [dict get [lodica::gmid::lookup sg13_lv_pmos $corner 20 1 0.2] gm_gds]
+        set diode [lodica::gmid::lookup sg13_lv_nmos $corner 20 2 0.3]
+        set n3 [dict get [lodica::gmid::lookup sg13_lv_nmos $corner 20 2 $vk2] gm_gds]
+        set p3 [dict get [lodica::gmid::lookup sg13_lv_pmos $corner 20 2 0.5] gm_gds]
+        set gain [expr {$p1 * [dict get $diode gm_gds] / ($p1 + [dict get $diode gm_gds]) * $n3 * $p3 / ($n3 + $p3)}]
+        lappend result [::toptest::near [dict get $model gain] $gain 1e-9] \
+            [::toptest::near [dict get $model va_cm] [expr {([dict get $diode vgs] - $vk2) / $gain}] 1e-9]
     }
     set result
 } -result {1 1 1 1}
+
+# A lower X raises the output, so holding VK2 below the diode's level takes a
+# positive offset, and above it a negative one
+test top-loop-sign {VA,cm has the sign of VD1 - VK2 at every corner} -body {
+    set result {}
+    foreach corner {tt slow_cold fast_hot} {
+        set model [lodica::top::loop_model $::toptest::design $::toptest::net $corner]
+        lappend result [expr {([dict get $model vd1] - [dict get $model vk2]) * [dict get $model va_cm] > 0}]
+    }
+    set result
+} -result {1 1 1}
 
 test top-loop-inputs {an unknown corner or a network without CKP fails} -body {
     list [::toptest::outcome {lodica::top::loop_model $::toptest::design $::toptest::net nokit}] \
@@ -313,12 +330,12 @@ test top-transfer-zero {a simulated gain error of 0 % or below fails} -body {
     list [::toptest::outcome {transfer_post::ratio tt 0}] [::toptest::outcome {transfer_post::ratio tt -0.1}]
 } -result {{transfer_post: the simulated gain error must be positive, got 0 %} {transfer_post: the simulated gain error must be positive, got -0.1 %}}
 
-# lodica predict ossa --corner tt --va-cm 0.000555 (VA,cm of loop_model at tt,
-# CH of eight units) prints 0.1356 % holding, 0.00697 % finite gain,
-# 0.02811 % recovery, 0.0925 % VA,cm and no coupling: 0.26318 %, over 0.5 %
-# that is 0.5264
+# lodica predict ossa --corner tt --va-cm 0.0000968 (VA,cm of loop_model at
+# tt, CH of eight units) prints 0.1356 % holding, 0.00697 % finite gain,
+# 0.02811 % recovery, 0.0161 % VA,cm and no coupling: 0.1868 %, over 0.5 %
+# that is 0.3736
 test top-transfer-ratio {predicted ratio at tt against the worked sum} -body {
-    ::toptest::near [dict get [transfer_post::ratio tt 0.5] predicted_ratio] 0.5264 0.01
+    ::toptest::near [dict get [transfer_post::ratio tt 0.5] predicted_ratio] 0.3736 0.01
 } -result 1
 
 # Exit status and output of the script run as a program on the log CASE
@@ -350,7 +367,7 @@ test top-transfer-script {the script prints predicted_ratio and exits 0 at tt} -
     if {![regexp -line {^predicted_ratio = (\S+)$} $out -> ratio]} {
         error "no predicted_ratio in: $out"
     }
-    list $status [::toptest::near $ratio 0.5264 0.01]
+    list $status [::toptest::near $ratio 0.3736 0.01]
 } -result {0 1}
 
 test top-transfer-script-corner {the script exits non-zero at an unknown corner} -body {
@@ -363,11 +380,12 @@ test top-transfer-script-no-log {the script exits non-zero without a run.log} -b
 } -result {1 1}
 
 # LOOP MODEL AGAINST THE TRANSFER BENCH
-# The bench's VA,cm at the end of Phi2 at tt (tests/cases/top_transfer_tt.txt,
-# the schematic run of doc/ossa.rst) against the loop model, within 1 mV
-test top-loop-bench-1 {the loop model's VA,cm within 1 mV of the transfer bench at tt} -body {
-    set figures [transfer_post::figures [file join $::toptest::cases top_transfer_tt.txt] va_cm_mv]
-    set model [expr {1e3 * [dict get [lodica::top::loop_model $::toptest::design $::toptest::net tt] va_cm]}]
+# The bench's VA,cm at the end of Phi2 at slow_cold
+# (tests/cases/top_transfer_slow_cold.txt, the schematic run of doc/ossa.rst;
+# the tt run stops before it is read) against the loop model, within 1 mV
+test top-loop-bench-1 {the loop model's VA,cm within 1 mV of the transfer bench at slow_cold} -body {
+    set figures [transfer_post::figures [file join $::toptest::cases top_transfer_slow_cold.txt] va_cm_mv]
+    set model [expr {1e3 * [dict get [lodica::top::loop_model $::toptest::design $::toptest::net slow_cold] va_cm]}]
     set gap [expr {$model - [dict get $figures va_cm_mv]}]
     expr {abs($gap) <= 1.0 ? 1 : "model $model mV against [dict get $figures va_cm_mv] mV"}
 } -result 1

@@ -169,12 +169,12 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 450 2 0 {name=l_MP2_S sig_type=std_logic lab=TL}
-C {lab_pin.sym} 240 480 0 0 {name=l_MP2_G sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 480 0 0 {name=l_MP2_G sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 280 510 2 0 {name=l_MP2_D sig_type=std_logic lab=D2}
 C {lab_pin.sym} 280 480 2 0 {name=l_MP2_B sig_type=std_logic lab=TL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=MN1
 l=2u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -186,7 +186,7 @@ C {lab_pin.sym} 280 670 2 0 {name=l_MN1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 640 2 0 {name=l_MN1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MN2
 l=2u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -197,8 +197,8 @@ C {lab_pin.sym} 240 800 0 0 {name=l_MN2_G sig_type=std_logic lab=D1}
 C {lab_pin.sym} 280 830 2 0 {name=l_MN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 800 2 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=MN3
-l=0.5u
-w=4u
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 280 990 2 0 {name=l_MN3_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 960 2 0 {name=l_MN3_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1120 0 0 {name=MP3
 l=2u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -350,7 +350,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 1250 2 0 {name=l_MRXP_D sig_type=std_logic lab=SXP}
 C {lab_pin.sym} 500 1280 0 0 {name=l_MRXP_G sig_type=std_logic lab=PH3}
-C {lab_pin.sym} 540 1310 2 0 {name=l_MRXP_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1310 2 0 {name=l_MRXP_S sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 540 1280 2 0 {name=l_MRXP_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MRXN
 l=0.13u
@@ -362,7 +362,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 540 1410 2 0 {name=l_MRXN_D sig_type=std_logic lab=SXN}
 C {lab_pin.sym} 500 1440 0 0 {name=l_MRXN_G sig_type=std_logic lab=PH3}
-C {lab_pin.sym} 540 1470 2 0 {name=l_MRXN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1470 2 0 {name=l_MRXN_S sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 540 1440 2 0 {name=l_MRXN_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MPMHN
 l=0.13u

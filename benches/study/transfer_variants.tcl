@@ -41,7 +41,7 @@ proc variants::Bench {} {
 proc variants::clock_load {} {
     set text [Bench]
     set text [study::Swap $text {tanh\(20\*\(v\(strobe\) - vdd/2\)\)} {tanh(20*(v(clk) - vdd/2))} 4]
-    set text [study::Swap $text {when v\(strobe\)=\$&th fall=} {when v(clk)=$&th fall=} 5]
+    set text [study::Swap $text {when v\(strobe\)=\$&th fall=} {when v(clk)=$&th fall=} 10]
     return "[Header tt]\n$text"
 }
 

@@ -14,6 +14,7 @@ The first block is the OSSA capacitance-to-voltage converter of a duty-cycled ME
 | `make draw-clkgen` | redraws `xschem/ossa_clkgen.sch` from the clock generator's gate list in `lodica/clkgen.tcl`, after a change of the gates |
 | `make clkgen-reading` | runs the clkgen bench at tt on the extracted clock generator and reads its edges from the written waveform (`doc/clkgen.rst`); not part of `make check` |
 | `make transfer-variants` | runs the transfer bench twice on the schematic of `ossa`, with the sampling loads switched by CLK at tt and with the wake counter preset at slow_cold (`doc/ossa.rst`); not part of `make check` |
+| `make study-loop` | runs the reduced bench of the input common-mode loop (`benches/study/loop.tcl`: the schematic netlists of `ossa_loop` and `ossa_references` with ideal phases) at three corners and 0.5, 2.2 and 4 pF and prints VA,cm, its least value in Phi2, the greatest V(B), VK2 and the period from which VA,cm stays within 2 mV (`doc/ossa.rst`); `JOBS` runs side by side; not part of `make check` |
 | `make study-amplifier` | runs the amplifier study of `doc/amplifier.rst` (the folded cascode against the telescopic rival in `benches/study/`, the TG, VOCM and input-length sweeps and the input capacitance) on the schematic netlists and prints its tables; `JOBS` (default 2) runs go side by side; not part of `make check` |
 
 After `make`, `tclsh lodica/lodica clkgen size` prints the clock generator's loads, line delays and leakage sum, `tclsh lodica/lodica predict ossa --corner tt` prints LODICA's predicted gain error of the held output at a corner, and `tclsh lodica/lodica budget ossa` the budget of `doc/ossa_analysis.rst` at every corner.
