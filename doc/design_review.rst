@@ -500,7 +500,11 @@ to P7 are its findings; none is fixed yet, and each stands in
      - moderate
      - Give the hold loop with the load a time constant of about 45 ns at
        slow_cold, or state the load's precharge level in the port table.
-     - Not fixed (``lodica:review:strobe_settling``).
+     - Not fixed (``lodica:review:strobe_settling``). The transfer bench
+       now also reads each step at the end of Phi2: at slow_cold the held
+       output loses 1.2 % against that reading (``doc/ossa.rst``), more
+       than this row's 0.26 %, and C2's charge at Phi3's end (network
+       review N1) falls in the same window.
    * - P5
      - K's and PM's low and high switches overlap at the edges (make before
        break), about 0.1 pC a period from the netlist; not simulated

@@ -261,6 +261,36 @@ Simulation notes
 Runs outside CI
 ---------------
 
+``make study-loop`` (``benches/study/loop.tcl``) runs a reduced bench of the
+input common-mode loop: the schematic netlists of ``ossa_loop`` and
+``ossa_references`` with ideal phases at the clock generator's tt edges,
+the sensor's rest capacitance, the parasitic on each A, Ccomp, CC into
+1.1 pF and Ci from the size dictionary, and the A reset switches. It runs
+8 wake periods and 20 conversions at each corner and parasitic, and gives
+the period after the wake count from which VA,cm stays within 2 mV (0 when
+it never leaves that band). At commit 78e6a1a it printed:
+
+=========  ========  ===========  ======================  =================  ======  ============================
+Corner     Cp (pF)   VA,cm (mV)   least VA,cm, Phi2 (mV)  greatest V(B) (V)  VK2 (V)  within 2 mV from period
+=========  ========  ===========  ======================  =================  ======  ============================
+tt         0.5       -1.70        -38.4                   0.161              0.193   5
+tt         2.2       -1.11        -26.2                   0.096              0.193   4
+tt         4.0       -0.22        -19.2                   0.067              0.197   3
+slow_cold  0.5       +0.13        -34.7                   0.141              0.234   4
+slow_cold  2.2       +1.75        -22.4                   0.084              0.240   3
+slow_cold  4.0       +1.46        -15.5                   0.058              0.241   4
+fast_hot   0.5       -1.49        -31.5                   0.161              0.150   0
+fast_hot   2.2       -1.62        -22.0                   0.096              0.147   0
+fast_hot   4.0       -1.31        -16.6                   0.067              0.147   0
+=========  ========  ===========  ======================  =================  ======  ============================
+
+Every case stays within 2 mV, but with little margin, and the reduced bench
+is not the block: at slow_cold and 2.2 pF it reads +1.75 mV where the
+transfer bench reads +2.60 mV with the real clock generator's phases. With
+the output stage at the tail current (the first sizing of the loop change)
+the same bench read +3.68 mV at tt and 2.2 pF and +7.50 mV at slow_cold and
+0.5 pF.
+
 ``make transfer-variants`` (``benches/study/transfer_variants.tcl``) runs
 the transfer bench twice on the schematic of ``ossa``:
 

@@ -159,6 +159,22 @@ test variants-preset-1 {the preset variant releases PD at 5 ns with the counter 
         [regexp -all {td=5n} $text] [regexp -line {^\.temp -40$} $text]
 } -result {1 1 1 5 1}
 
+test variants-no-load-1 {the no-load variant never connects the loads and keeps their resets, at slow_cold} -body {
+    set text [variants::no_load]
+    list [regexp -all -line {^Bload[pn] out[pn] l[pn] I=v\(out[pn],l[pn]\)\*\(1e-10 \+ 0\)$} $text] \
+        [regexp -all {1e-3\*\(1 - tanh} $text] [regexp -line {^\.temp -40$} $text]
+} -result {2 2 1}
+
+test variants-vocm-load-1 {the VOCM variant resets both loads to the block's VOCM} -body {
+    set text [variants::vocm_load]
+    list [regexp -all -line {^Breset([pn]) l\1 0 I=\(v\(l\1\) - v\(xdut.vocm\)\)\*} $text] \
+        [regexp -all -line {^Breset[pn] l[pn] 0 I=v\(} $text]
+} -result {2 0}
+
+test variants-main-2 {an unknown variant fails} -body {
+    variants::Main {2 nokit_load}
+} -returnCodes error -match glob -result {transfer variant 'nokit_load'*}
+
 test variants-main-1 {a job count that is no number fails} -body {
     variants::Main {two}
 } -returnCodes error -match glob -result {usage:*}

@@ -12,6 +12,7 @@ namespace eval variants {
     variable root $lodica::root
     # counter flip-flops of the clock generator, 7 = Q0 Q1 Q2 high and Q3 low
     variable preset {q0 1 q1 1 q2 1 q3 0}
+    variable names {clock_load preset_wake no_load vocm_load}
 }
 
 # Corner header as signoff writes it: libraries, temperature, supply and the
@@ -62,37 +63,71 @@ proc variants::preset_wake {} {
     return "[Header slow_cold]\n$text"
 }
 
+# Loads switched by STROBE but never connected, at slow_cold, to tell the
+# hold loop's own error from the loads'
+proc variants::no_load {} {
+    set text [study::Swap [Bench] {1e-3\*\(1 \+ tanh\(20\*\(v\(strobe\) - vdd/2\)\)\)/2} 0 2]
+    return "[Header slow_cold]\n$text"
+}
+
+# Loads reset to the block's VOCM instead of VSS while STROBE is low, at
+# slow_cold
+proc variants::vocm_load {} {
+    set text [study::Swap [Bench] {I=v\(l([pn])\)\*} {I=(v(l\1) - v(xdut.vocm))*} 2]
+    return "[Header slow_cold]\n$text"
+}
+
 proc variants::Main {argv} {
+    variable names
     set jobs 2
-    if {[llength $argv] > 1 || ([llength $argv] && (![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1))} {
-        error "usage: tclsh benches/study/transfer_variants.tcl ?JOBS?"
+    set chosen $names
+    if {[llength $argv] && (![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1)} {
+        error "usage: tclsh benches/study/transfer_variants.tcl ?JOBS? ?NAME ...?"
     }
     if {[llength $argv]} {
         set jobs [lindex $argv 0]
     }
+    if {[llength $argv] > 1} {
+        set chosen [lrange $argv 1 end]
+        foreach name $chosen {
+            lodica::one_of "transfer variant" $name $names
+        }
+    }
     set runs {}
-    foreach name {clock_load preset_wake} {
+    foreach name $chosen {
         set dir [lodica::kit::run_folder [lodica::build study transfer_$name]]
         set f [open [file join $dir run.sp] w]
         puts -nonewline $f [$name]
         close $f
         lappend runs [list $dir run.sp]
     }
-    set logs [lodica::kit::batch $jobs $runs]
+
+    # a run that stops is named after the others are printed
+    set failed [catch {lodica::kit::batch $jobs $runs} message]
     set head "commit [exec git -C $lodica::root rev-parse --short HEAD]"
     if {[exec git -C $lodica::root status --porcelain --untracked-files=no] ne ""} {
         append head ", uncommitted changes"
     }
     puts "Transfer variants, $head\n"
-    foreach name {clock_load preset_wake} log $logs run $runs {
-        set figures [study::Figures $log [lindex $run 0]]
+    foreach name $chosen run $runs {
+        set f [open [file join [lindex $run 0] run.log]]
+        set log [read $f]
+        close $f
         puts $name
-        foreach key {gain_up_pct gain_down_pct gain_error_pct wake_us strobe_early va_cm_mv vk2_v} {
+        if {[regexp {Timestep too small; time = (\S+)} $log -> time]} {
+            puts "  stopped at $time s"
+            continue
+        }
+        set figures [study::Figures $log [lindex $run 0]]
+        foreach key {gain_up_pct gain_down_pct gain_error_pct phi2_up_pct phi2_down_pct wake_us strobe_early va_cm_mv vk2_v} {
             if {![dict exists $figures $key]} {
                 error "transfer_variants: $name printed no $key"
             }
             puts [format "  %-16s %s" $key [dict get $figures $key]]
         }
+    }
+    if {$failed} {
+        error $message
     }
 }
 
