@@ -171,6 +171,13 @@ test variants-vocm-load-1 {the VOCM variant resets both loads to the block's VOC
         [regexp -all -line {^Breset[pn] l[pn] 0 I=v\(} $text]
 } -result {2 0}
 
+test variants-header-1 {the header variant shorts the four headers and inlines the netlist, at tt} -body {
+    set text [variants::header_short]
+    list [regexp -all -line {^VSHORT(VDDC|VDDR|VDDA|VDDL) \1 VDD 0$} $text] \
+        [regexp -all -line {^XMPH\S* \S+ PD VDD VDD } $text] [regexp -all {\.include \S*ossa\.spice} $text] \
+        [regexp -line {^\.lib cornerMOSlv.lib mos_tt$} $text]
+} -result {4 0 0 1}
+
 test variants-main-2 {an unknown variant fails} -body {
     variants::Main {2 nokit_load}
 } -returnCodes error -match glob -result {transfer variant 'nokit_load'*}

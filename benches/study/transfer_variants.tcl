@@ -12,7 +12,7 @@ namespace eval variants {
     variable root $lodica::root
     # counter flip-flops of the clock generator, 7 = Q0 Q1 Q2 high and Q3 low
     variable preset {q0 1 q1 1 q2 1 q3 0}
-    variable names {clock_load preset_wake no_load vocm_load}
+    variable names {clock_load preset_wake no_load vocm_load header_short}
 }
 
 # Corner header as signoff writes it: libraries, temperature, supply and the
@@ -75,6 +75,25 @@ proc variants::no_load {} {
 proc variants::vocm_load {} {
     set text [study::Swap [Bench] {I=v\(l([pn])\)\*} {I=(v(l\1) - v(xdut.vocm))*} 2]
     return "[Header slow_cold]\n$text"
+}
+
+# Every power-down header of the top cell replaced by a short to VDD, at tt,
+# to show whether the headers set off the runs' "timestep too small"
+proc variants::header_short {} {
+    set f [open [lodica::build xschem ossa.spice]]
+    set netlist [read $f]
+    close $f
+    set count 0
+    foreach {pattern rail} {
+        {^XMPHDR VDDC PD VDD VDD sg13_lv_pmos .*$} VDDC
+        {^XMPHDR VDDR PD VDD VDD sg13_lv_pmos .*$} VDDR
+        {^XMP14 VDDA PD VDD VDD sg13_lv_pmos .*$} VDDA
+        {^XMPH VDDL PD VDD VDD sg13_lv_pmos .*$} VDDL
+    } {
+        set netlist [study::Swap $netlist $pattern "VSHORT$rail $rail VDD 0"]
+    }
+    set text [string map [list ".include [lodica::build xschem ossa.spice]" $netlist] [Header tt]]
+    return "$text\n[Bench]"
 }
 
 proc variants::Main {argv} {
