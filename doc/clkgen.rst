@@ -106,23 +106,23 @@ corner. The figures below are from ``signoff run signoff/ossa.toml`` of
 2026-12-21 on the extracted cell (wiring capacitance, see Layout), on the
 sources of the commit that brings this table.
 
-========================================  ======  =========  ========  ===========
-figure                                    tt      slow_cold  fast_hot  row
-========================================  ======  =========  ========  ===========
-Phi1/Phi2 non-overlap (ns)                14.04   19.78      11.01     at least 3
-Phi3 rises after Phi1 (ns)                34.70   49.40      27.66     at least 3
-Phi3 falls before Phi1 (ns)               186.60  230.03     166.46    at least 3
-Phi4 rises after Phi2 (ns)                29.71   42.01      23.84     at least 3
-Phi4 falls before Phi2 (ns)               187.82  233.81     167.51    at least 3
-edge overhead per half period (ns)        23.13   30.62      19.05     at most 50
-Phi3 width (ns)                           263.50  197.01     294.23
-PM margin (ns)                            15.76   23.09      12.82     at least 3
-STROBE falls before Phi3 (ns)             13.00   17.63      10.54     at least 3
-wake count (periods)                      8       8          8         exactly 8
-Phi2 pulses before the first STROBE       5       5          5         exactly 5
-current, PD high, CLK running (uA)        0.00025 0.000027   0.0103    at most 0.15
-current at 1 MHz, four periods (uA)       15.92   12.59      22.75
-========================================  ======  =========  ========  ===========
+========================================  =======  =========  ========  ===========
+figure                                    tt       slow_cold  fast_hot  row
+========================================  =======  =========  ========  ===========
+Phi1/Phi2 non-overlap (ns)                14.04    19.78      11.01     at least 3
+Phi3 rises after Phi1 (ns)                34.70    49.40      27.66     at least 3
+Phi3 falls before Phi1 (ns)               186.60   230.03     166.46    at least 3
+Phi4 rises after Phi2 (ns)                29.71    42.01      23.84     at least 3
+Phi4 falls before Phi2 (ns)               187.82   233.81     167.51    at least 3
+edge overhead per half period (ns)        23.13    30.62      19.05     at most 50
+Phi3 width (ns)                           263.50   197.01     294.23
+PM margin (ns)                            15.76    23.09      12.82     at least 3
+STROBE falls before Phi3 (ns)             13.00    17.63      10.54     at least 3
+wake count (periods)                      8        8          8         exactly 8
+Phi2 pulses before the first STROBE       5        5          5         exactly 5
+current, PD high, CLK running (uA)        0.00025  0.000027   0.0103    at most 0.15
+current at 1 MHz, four periods (uA)       15.92    12.59      22.75
+========================================  =======  =========  ========  ===========
 
 Phi3 lasts at least four hold-loop time constants at every corner (263.5,
 197.0 and 294.2 ns against 156, 184 and 132 ns). The window after Phi3

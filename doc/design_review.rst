@@ -228,8 +228,8 @@ The amplifier runs named below are the ``amp_ac`` testbench of
      - The clock generator's delayed reset (``doc/clkgen.rst``), and PM and
        K held at VSS in power-down (``doc/ossa.rst``, Phases). The run with
        the counter preset one step short of its terminal count at PD's
-       release wakes in 9.5 us at slow_cold (``make transfer-variants``,
-       ``doc/ossa.rst``).
+       release wakes in 12.5 us at slow_cold, as the bench does
+       (``make transfer-variants``, ``doc/ossa.rst``).
 
 Findings of the amplifier work
 ------------------------------
@@ -503,8 +503,10 @@ to P7 are its findings; none is fixed yet, and each stands in
      - Not fixed (``lodica:review:strobe_settling``). The transfer bench
        now also reads each step at the end of Phi2: at slow_cold the held
        output loses 1.2 % against that reading (``doc/ossa.rst``), more
-       than this row's 0.26 %, and C2's charge at Phi3's end (network
-       review N1) falls in the same window.
+       than this row's 0.26 %. With the loads never connected (transfer
+       variant no_load) it loses 0.44 %, so the loads cost about 0.8 % and
+       the rest, C2's charge at Phi3's end among it (network review N1),
+       comes without them.
    * - P5
      - K's and PM's low and high switches overlap at the edges (make before
        break), about 0.1 pC a period from the netlist; not simulated
@@ -536,7 +538,9 @@ to P7 are its findings; none is fixed yet, and each stands in
        the Schmitt triggers' feedback devices removed, with PM driven by an
        ideal source, with ideal resistors for rppd, with ideal capacitors
        for the MOS capacitors, and with any one sub-cell other than the
-       clock generator removed (``doc/ossa.rst``, Simulation notes).
+       clock generator removed. With every power-down header shorted the
+       tt run still stops, at 32.2 us (``make transfer-variants``, variant
+       header_short; ``doc/ossa.rst``, Simulation notes).
 
 Cases that the reviewer found fine: the loop's error shrinks by 0.3 to 0.55
 a period without overshoot at every corner and parasitic, the preset leaves
@@ -580,9 +584,11 @@ scratch files and are not kept. Rows Q1 to Q4 are its findings.
      - The output stage now runs at four times the tail current (MP3
        w 8 um, MN3 w 16 um at l 2 um, MN1 and MN2 at l 2 um). The reduced
        bench (``make study-loop``) reads VA,cm within 1.75 mV at three
-       corners and 0.5, 2.2 and 4 pF (``doc/ossa.rst``); the transfer bench
-       prints it on the whole cell (ossa_va_cm row). The split of Ccomp
-       (rows K1 to K3 below) was not built.
+       corners and 0.5, 2.2 and 4 pF (``doc/ossa.rst``), but the transfer
+       bench on the whole cell reads +2.60 mV at slow_cold, over the
+       ossa_va_cm row, and stops at tt and fast_hot. Not fixed
+       (``ossa:spec:ossa_va_cm/schematic``); the split of Ccomp (rows K1 to
+       K3 below) was not built.
    * - Q2
      - The loop drives VA,cm to the amplifier's offset, so mismatch goes
        straight into VA,cm. With MN1 and MN2 at w 2, l 0.5 um the offset

@@ -49,11 +49,13 @@ Phase    A                    Ci output plate       CH bottom plate    PM       
 =======  ===================  ====================  =================  ============  ======================
 Phi1     reset to VSS         VOCM                  B                  VSS           VREF
 Phi2     floating             output                VCMI               VREF          VK2
-Phi3     inside Phi1: the amplifier's C2 across C1, the loop's sampling capacitors reset
-Phi4     inside Phi2: the amplifier's C2 refreshed, the loop samples A
 wake     reset to VSS         VOCM                  B                  VSS           VREF
 PD       VSS                  VSS                   VSS                VSS           VSS
 =======  ===================  ====================  =================  ============  ======================
+
+Phi3 lies inside Phi1: the amplifier's C2 is placed across C1 and the loop's
+sampling capacitors are reset. Phi4 lies inside Phi2: the amplifier's C2 is
+refreshed and the loop samples A.
 
 During the wake count the clock generator holds Phi1, Phi3 and Phi4 run, and
 the outputs are held at VOCM, so the CMFB capacitors reach their working
@@ -213,8 +215,10 @@ At slow_cold the conversion itself is close to LODICA's figure: 0.16 and
 another 1.2 % before STROBE falls. Review P4 found that the 0.2 pF loads,
 reset to VSS while STROBE is low, are not settled when STROBE falls at
 slow_cold (0.26 % on the first sizing of the loop), and review N1 that C2's
-switches inject charge when Phi3 ends; no run yet tells these apart.
-LODICA's prediction has no term for the hold phase, so the ratio is 0.146. VA,cm reads +2.60 mV
+switches inject charge when Phi3 ends. The no_load variant (below) loses
+0.44 % in the hold phase without the loads, so the loads cost about 0.8 %
+and the hold phase itself the rest. LODICA's prediction has no term for
+the hold phase, so the ratio is 0.146. VA,cm reads +2.60 mV
 against LODICA's +0.23 mV: the integrator is still settling from K's charge
 when Phi4 ends (review Q1), less than before the output stage was sized up
 but still over the 2 mV of the own row.
@@ -242,7 +246,8 @@ Simulation notes
   with the Schmitt triggers' feedback devices removed, with PM driven by an
   ideal source, with ideal resistors for every rppd, with ideal capacitors
   for the MOS capacitors, and with the amplifier, the loop, the switches or
-  the references left out. A second transient after a stop, in the same
+  the references left out. The transfer variant header_short, with all four
+  power-down headers shorted, stops at 32.2 us at tt (commit 85d5d11). A second transient after a stop, in the same
   deck, is no way round it: signoff reads the first stop in the log and
   gives no figure.
 * The node shunts load every node the bench drives, so the bench reads
@@ -270,19 +275,19 @@ the sensor's rest capacitance, the parasitic on each A, Ccomp, CC into
 the period after the wake count from which VA,cm stays within 2 mV (0 when
 it never leaves that band). At commit 78e6a1a it printed:
 
-=========  ========  ===========  ======================  =================  ======  ============================
-Corner     Cp (pF)   VA,cm (mV)   least VA,cm, Phi2 (mV)  greatest V(B) (V)  VK2 (V)  within 2 mV from period
-=========  ========  ===========  ======================  =================  ======  ============================
-tt         0.5       -1.70        -38.4                   0.161              0.193   5
-tt         2.2       -1.11        -26.2                   0.096              0.193   4
-tt         4.0       -0.22        -19.2                   0.067              0.197   3
-slow_cold  0.5       +0.13        -34.7                   0.141              0.234   4
-slow_cold  2.2       +1.75        -22.4                   0.084              0.240   3
-slow_cold  4.0       +1.46        -15.5                   0.058              0.241   4
-fast_hot   0.5       -1.49        -31.5                   0.161              0.150   0
-fast_hot   2.2       -1.62        -22.0                   0.096              0.147   0
-fast_hot   4.0       -1.31        -16.6                   0.067              0.147   0
-=========  ========  ===========  ======================  =================  ======  ============================
+=========  ========  ===========  ======================  =================  =======  ============================
+Corner     Cp (pF)   VA,cm (mV)   least VA,cm, Phi2 (mV)  greatest V(B) (V)  VK2 (V)   within 2 mV from period
+=========  ========  ===========  ======================  =================  =======  ============================
+tt         0.5       -1.70        -38.4                   0.161              0.193    5
+tt         2.2       -1.11        -26.2                   0.096              0.193    4
+tt         4.0       -0.22        -19.2                   0.067              0.197    3
+slow_cold  0.5       +0.13        -34.7                   0.141              0.234    4
+slow_cold  2.2       +1.75        -22.4                   0.084              0.240    3
+slow_cold  4.0       +1.46        -15.5                   0.058              0.241    4
+fast_hot   0.5       -1.49        -31.5                   0.161              0.150    0
+fast_hot   2.2       -1.62        -22.0                   0.096              0.147    0
+fast_hot   4.0       -1.31        -16.6                   0.067              0.147    0
+=========  ========  ===========  ======================  =================  =======  ============================
 
 Every case stays within 2 mV, but with little margin, and the reduced bench
 is not the block: at slow_cold and 2.2 pF it reads +1.75 mV where the
@@ -292,35 +297,61 @@ the same bench read +3.68 mV at tt and 2.2 pF and +7.50 mV at slow_cold and
 0.5 pF.
 
 ``make transfer-variants`` (``benches/study/transfer_variants.tcl``) runs
-the transfer bench twice on the schematic of ``ossa``:
+the transfer bench on the schematic of ``ossa`` with one change each
+(``tclsh benches/study/transfer_variants.tcl JOBS NAME ...`` runs a few):
 
 ==========================================  =============  ===============
 Figure                                      clock_load     preset_wake
 ==========================================  =============  ===============
 corner                                      tt             slow_cold
-gain_error_pct                              88.1           0.65
-\+ step / - step (%)                        88.0 / 88.1    -0.64 / -0.65
-wake_us                                     10.5           9.5
+gain_error_pct                              88.5           1.54
+\+ step / - step (%, output low)            88.5 / 88.4    1.36 / 1.54
+wake_us                                     12.5           12.5
 strobe_early                                0              0
-va_cm_mv                                    -4.68          -0.29
-vk2_v                                       0.176          0.227
+va_cm_mv                                    -5.64          +2.62
+vk2_v                                       0.187          0.237
 ==========================================  =============  ===============
 
 * clock_load: the 0.2 pF loads are connected while CLK is high and reset to
   VSS while it is low, and the held outputs are read at CLK's fall, as an
   ADC clocked by CLK would. It reads 88 % low, where the bench with the
-  loads on STROBE reads 2.5 % high at tt. The plan's estimate for an ADC
-  sampling from CLK was 13 to 20 % low; here the load joins at the start of
-  Phi2 and is read before Phi2 ends. The waveforms of this run have not
-  been taken apart yet.
+  loads on STROBE stops at tt and reads 1.5 % at slow_cold. The plan's
+  estimate for an ADC sampling from CLK was 13 to 20 % low; here the load
+  joins at the start of Phi2 and is read before Phi2 ends. The waveforms of
+  this run have not been taken apart. Note that this run reached its end at
+  tt where the bench itself stops at 5.2 us.
 * preset_wake: PD falls 5 ns into the run with the wake counter preset to
   seven, one step short of its terminal count of eight, as the header turns
   on (review T5). The delayed internal reset clears it, and the wake takes
-  9.5 us, as in the bench at slow_cold, with no early STROBE.
+  12.5 us, as in the bench at slow_cold, with no early STROBE.
 
-Run: ``make transfer-variants`` on the tree of this note's commit (the
-script printed the commit before it, with the same decks and netlist
-uncommitted), one thread a run, 31 min each.
+Run: ``make transfer-variants`` at commit 78e6a1a, two runs at a time, one
+thread a run.
+
+Three variants came later and ran at commit 418eb41 (no_load, vocm_load) and
+85d5d11 (header_short), each with ``tclsh benches/study/transfer_variants.tcl
+JOBS NAME ...``:
+
+==========================================  ==============  ======================  ======================
+Figure                                      no_load         vocm_load               header_short
+==========================================  ==============  ======================  ======================
+corner                                      slow_cold       slow_cold               tt
+gain_error_pct                              0.78            run stops at 14.2 us    run stops at 32.2 us
+\+ step / - step (%, output low)            0.62 / 0.78
+the same at the end of Phi2 (%)             0.18 / 0.34
+wake_us                                     12.5
+va_cm_mv                                    +2.60
+==========================================  ==============  ======================  ======================
+
+* no_load: the loads are never connected. The held output still loses
+  0.44 % against the end of Phi2, where the bench with the loads loses
+  1.2 %, so the loads cost about three quarters of a percent at slow_cold
+  and the hold phase itself the rest.
+* vocm_load: the loads are reset to the block's VOCM instead of VSS while
+  STROBE is low. The run stops before the steps are read.
+* header_short: every power-down header (clock generator, amplifier, loop,
+  references) is replaced by a short to VDD, to see whether the headers
+  set off the stops (Simulation notes). The run still stops.
 
 Open points
 -----------
@@ -328,8 +359,14 @@ Open points
 * The review of the top cell (rows P1 to P7 of ``doc/design_review.rst``)
   found the loop's amplifier offset, K's weak drive in Phi2, VOCM pulled
   during the wake count, the strobed load's settling at slow_cold, the
-  drivers' overlap and the leakage into the integrator. None is fixed yet;
-  each stands in ``signoff/pending``.
+  drivers' overlap, the leakage into the integrator and the runs' stops.
+  The loop's reference now sits on VCMI (P1); the others stand in
+  ``signoff/pending``, with the loop's mismatch and model (Q2, Q3) and the
+  split of Ccomp that was reviewed and not built (K1 to K3).
+* The tt and fast_hot transfer runs stop before any figure is read, so
+  every row of the transfer bench is measured at slow_cold only.
+* At slow_cold VA,cm misses its own 2 mV (+2.60 mV), and the hold phase
+  costs 1.2 % that LODICA does not predict, so predicted_error misses.
 * The top cell has no layout, so every row of the table is still open on
   the extracted netlist.
 * The parasitic, standby, offset and noise benches are not built yet.

@@ -133,7 +133,7 @@ proc variants::Main {argv} {
         set log [read $f]
         close $f
         puts $name
-        if {[regexp {Timestep too small; time = (\S+)} $log -> time]} {
+        if {[regexp {Timestep too small; time = ([0-9.eE+-]+)} $log -> time]} {
             puts "  stopped at $time s"
             continue
         }
