@@ -31,7 +31,8 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        stays within 2 mV of VSS. Benches print VA,cm.
      - The input common-mode loop of ``ossa_loop`` trims K's Phi2 level each
        period (``doc/ossa.rst``). The transfer bench prints VA,cm at the end
-       of Phi2 on the schematic of ``ossa`` (ossa_va_cm row, three corners).
+       of Phi2 on the schematic of ``ossa`` (ossa_va_cm row, set up at three
+       corners; only the slow_cold run reaches its end, review P7).
        The pcrr bench is not built yet.
    * - R2
      - The held output carries the holding error Vo/(1+A0). At A0 = 200 it
@@ -179,7 +180,8 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        units, the loop's range stated, VK2 printed by the benches.
      - ``ossa_loop`` sets VK2 and LODICA picks 27 units, VK2 at 0.154 to
        0.234 V over the cap corners (test top-loop-vk2, ``doc/ossa.rst``).
-       The transfer bench prints VK2 at three corners (ossa_vk2_range row).
+       The transfer bench prints VK2 (ossa_vk2_range row; only the
+       slow_cold run reaches its end, review P7).
        The pcrr bench at fast_hot with 0.5 and 4 pF is not built yet.
    * - T2
      - Phi2 recovery at slow_cold and 4 pF with the settled input
@@ -206,7 +208,8 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        (clk_strobe_start row), and PM and K fall on one edge inside Phi1
        before Phi3 (``doc/ossa.rst``, Phases). The transfer bench reads the
        output at STROBE's fall and counts STROBE pulses before the output is
-       valid (ossa_strobe_early row, three corners).
+       valid (ossa_strobe_early row; only the slow_cold run reaches its
+       end, review P7).
    * - T4
      - K through 1 kOhm and PM through 5 kOhm pull VA,cm to -170 mV at the
        start of Phi2, and the off A switches then conduct. The opposite skew
@@ -287,8 +290,10 @@ reported, with our fix and what covers them.
        (``lodica:clkgen:window``), counted with the time constants of CH of
        10 units; CH is now 8 units (``doc/ossa_analysis.rst``). The transfer
        bench reads the held output at STROBE's fall, after C2's switches
-       have acted; a run that isolates their charge is not made yet
-       (``lodica:review:phi3_end``).
+       have acted. At slow_cold the held output loses 0.44 % against the
+       end of Phi2 with the output loads never connected (transfer variant
+       no_load, ``doc/ossa.rst``); a run that isolates C2's charge within
+       that is not made yet (``lodica:review:phi3_end``).
    * - N2
      - LODICA's recovery residue is low: 0.37 % at slow_cold and 4 pF
        against 0.63 % in the reviewer's model, which adds the output and
@@ -335,7 +340,8 @@ reported, with our fix and what covers them.
        precharged to VBREF during power-down.
      - The clock generator runs Phi3 and Phi4 through the eight periods of
        the wake count (clk_wake_count row), and the transfer bench measures
-       the wake of the whole block on its schematic (wake_time row).
+       the wake of the whole block on its schematic (wake_time row): 12.5 us
+       at slow_cold; the tt and fast_hot runs stop before it is read.
    * - N6
      - 262 units (CC at 97 units, the count the reviewer had), about 360
        with dummies and spacers, take 19000 to 37000 um2 depending on the
@@ -471,7 +477,7 @@ to P7 are its findings; none is fixed yet, and each stands in
        reviewer read 236 to 297 mV from source to drain on the pair and
        -0.38 to -0.50 mV of systematic offset (rows Q1 to Q4 below); the
        output stage was then sized up for Q1. The transfer bench prints
-       VA,cm at three corners (ossa_va_cm row). The mismatch part is row Q2
+       VA,cm (ossa_va_cm row; only the slow_cold run reaches its end). The mismatch part is row Q2
        (``lodica:review:loop_mismatch``); no mismatch transfer run exists.
    * - P2
      - In Phi2 K is driven only by the integrator's 2 uA output stage, so

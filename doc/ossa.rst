@@ -129,11 +129,13 @@ holds VA,cm at the amplifier's input offset Vos. With the pair's gates at
 VCMI the pair keeps about 0.2 V from source to drain. The integrator's
 output drives K through the K-low switch, so K's charge (about 1.1 pC) lands
 on VK2 at each Phi2 start. The output stage therefore runs at four times the
-tail current (MP3 8/2 um against the tail's 2/2 um), and the integrator
-settles before Phi4 ends (review Q1). The first stage's NMOS loads have an
+tail current (MP3 8/2 um against the tail's 2/2 um), so that the integrator
+settles sooner after that charge (review Q1); at slow_cold it has still not
+settled when Phi4 ends (Results below). The first stage's NMOS loads have an
 eighth of the W/L of the output stage's NMOS at the same length (2 um), so
-the stages balance when VK2 sits at the diode's level. For the wake count the amplifier follows VCMI and
-Cf's far plate sits on VCMI, so VK2 starts from VCMI when the count ends. We
+the stages balance when VK2 sits at the diode's level. For the wake count
+the amplifier follows VCMI and Cf's far plate sits on VCMI, so VK2 starts
+from VCMI when the count ends. We
 state the loop's output range as 0 to 0.9 V: the NMOS output stage pulls to
 VSS, and its PMOS load from the rail behind the header needs some 0.2 V at
 slow_cold's 1.08 V. The range was not swept. The ossa_vk2_range row holds VK2
