@@ -364,7 +364,7 @@ Open points
   drivers' overlap, the leakage into the integrator and the runs' stops.
   The loop's reference now sits on VCMI (P1); the others stand in
   ``signoff/pending``, with the loop's mismatch and model (Q2, Q3) and the
-  split of Ccomp that was reviewed and not built (K1 to K3).
+  split of Ccomp that went to a design review and was not built (K1 to K3).
 * The tt and fast_hot transfer runs stop before any figure is read, so
   every row of the transfer bench is measured at slow_cold only.
 * At slow_cold VA,cm misses its own 2 mV (+2.60 mV), and the hold phase
