@@ -546,7 +546,10 @@ to P7 are its findings; none is fixed yet, and each stands in
        for the MOS capacitors, and with any one sub-cell other than the
        clock generator removed. With every power-down header shorted the
        tt run still stops, at 32.2 us (``make transfer-variants``, variant
-       header_short; ``doc/ossa.rst``, Simulation notes).
+       header_short; ``doc/ossa.rst``, Simulation notes). The clock
+       generator alone, in its own testbench stretched to 60 us with the
+       transfer bench's options, ran to the end at three corners in scratch
+       runs, so the stops need the rest of the top cell around it.
 
 Cases that the reviewer found fine: the loop's error shrinks by 0.3 to 0.55
 a period without overshoot at every corner and parasitic, the preset leaves

@@ -249,7 +249,9 @@ Simulation notes
   ideal source, with ideal resistors for every rppd, with ideal capacitors
   for the MOS capacitors, and with the amplifier, the loop, the switches or
   the references left out. The transfer variant header_short, with all four
-  power-down headers shorted, stops at 32.2 us at tt (commit 85d5d11). A second transient after a stop, in the same
+  power-down headers shorted, stops at 32.2 us at tt (commit 85d5d11). The
+  clock generator alone, in its own testbench stretched to 60 us with these
+  options, ran to the end at three corners (scratch runs, not kept). A second transient after a stop, in the same
   deck, is no way round it: signoff reads the first stop in the log and
   gives no figure.
 * The node shunts load every node the bench drives, so the bench reads
