@@ -132,7 +132,7 @@ dict set design references {
 # times VA,cm each period and the loop holds A at VSS. The pair keeps about
 # 0.2 V of source-drain voltage (design review P1). K's charge lands on VK2 at
 # each Phi2 start, so the output stage runs at four times the tail current to
-# settle before Phi4 ends (review Q1). MN1 and MN2 have an eighth of MN3's
+# settle sooner after it (review Q1). MN1 and MN2 have an eighth of MN3's
 # W/L at its length, so the first stage's drains sit at one level when VK2
 # sits at VD1. For the wake count the amplifier follows VCMI and Cf's far
 # plate sits on VCMI, so VK2 starts at VCMI. Capacitors in units.

@@ -48,8 +48,9 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        the first steps, LODICA's recursion agrees within 0.5 % (tests
        simulate-carry, ossa-steps-1). ``lodica predict ossa`` gives 0.18 to
        0.21 % and is 1.13 times the behavioural testbench at tt (test
-       predict-7). The predicted_error row itself waits for the transfer
-       bench (``ossa:spec:predicted_error``).
+       predict-7). The predicted_error row is measured by the transfer
+       bench on the schematic at slow_cold only, with a ratio of 0.146
+       (``ossa:spec:predicted_error/schematic``).
    * - R3
      - Pump wells tied to the stage source forward-bias the drain junction by
        about 1.5 V; the output stays at 1.2 V.

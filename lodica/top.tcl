@@ -295,7 +295,7 @@ proc lodica::top::loop_model {design net_sizes corner} {
     set devices [dict get [lodica::size::get $design loop] devices]
     set units [dict get $net_sizes CKP m]
     set vk2 [dict get [lodica::size::vk2_levels $design $units] $corner]
-    set diode [lodica::gmid::lookup sg13_lv_nmos $corner 20 [dict get $devices MN1 l] 0.3]
+    set diode [LoopDevice $devices MN1 $corner 0.3]
     set vd1 [dict get $diode vgs]
     set first [Stage [dict get [LoopDevice $devices MP1 $corner 0.2] gm_gds] [dict get $diode gm_gds]]
     set second [Stage [dict get [LoopDevice $devices MN3 $corner $vk2] gm_gds] \

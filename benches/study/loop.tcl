@@ -10,13 +10,12 @@ source [file join $lodica::root benches study amplifier.tcl]
 
 namespace eval loopstudy {
     variable ports {
-        VDD vdd VSS 0 VREF vref PD pd PMT pmt PMTB pmtb PH3 ph3 PH3B ph3b
-        PH4 ph4 WAKE wake WAKEB wakeb AP ap AN an VCMI vcmi PM pm K k KS ks
+        VDD vdd VSS 0 VREF vref PD pd PMT pmt PMTB pmtb PH3 ph3 PH4 ph4
+        WAKE wake WAKEB wakeb AP ap AN an VCMI vcmi PM pm K k
     }
     # capacitors of the size dictionary: name -> nodes
     variable network {
-        CKP {ap k} CKN {an k} CKSP {ap ks} CKSN {an ks}
-        CCP {bp ap} CCN {bn an} CIP {ap 0} CIN {an 0}
+        CKP {ap k} CKN {an k} CCP {bp ap} CCN {bn an} CIP {ap 0} CIN {an 0}
     }
     variable periods 20
 }
@@ -90,7 +89,6 @@ Vpd pd 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 Bph2 ph2 0 V=(time > 9.5u) ? {vdd}*(((time - 1u*floor(time/1u)) > 0.507u && (time - 1u*floor(time/1u)) < 0.993u) ? 1 : 0) : 0
 Bph1 ph1 0 V=(time < 9.493u) ? {vdd} : {vdd}*((time - 1u*floor(time/1u)) < 0.493u ? 1 : 0)
 Vph3 ph3 0 PULSE(0 {vdd} 1.035u 2n 2n 0.278u 1u)
-Bph3b ph3b 0 V={vdd} - v(ph3)
 Vph4 ph4 0 PULSE(0 {vdd} 1.537u 2n 2n 0.275u 1u)
 Vpmt pmt 0 PULSE(0 {vdd} 9.507u 2n 2n 0.513u 1u)
 Bpmtb pmtb 0 V={vdd} - v(pmt)
@@ -196,7 +194,11 @@ proc loopstudy::Main {argv} {
         }
         lappend rows $row
     }
-    puts "ossa_loop reduced bench at [exec git -C $lodica::root rev-parse --short HEAD], $periods periods after the wake count"
+    set head "commit [exec git -C $lodica::root rev-parse --short HEAD]"
+    if {[exec git -C $lodica::root status --porcelain --untracked-files=no] ne ""} {
+        append head ", uncommitted changes"
+    }
+    puts "ossa_loop reduced bench at $head, $periods periods after the wake count"
     puts [lodica::table {corner cp_pF va_cm_mV least_va_cm_mV greatest_B_V vk2_V settled_period} $rows]
 }
 

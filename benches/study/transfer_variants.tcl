@@ -83,7 +83,6 @@ proc variants::header_short {} {
     set f [open [lodica::build xschem ossa.spice]]
     set netlist [read $f]
     close $f
-    set count 0
     foreach {pattern rail} {
         {^XMPHDR VDDC PD VDD VDD sg13_lv_pmos .*$} VDDC
         {^XMPHDR VDDR PD VDD VDD sg13_lv_pmos .*$} VDDR
