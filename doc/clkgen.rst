@@ -17,7 +17,8 @@ port     direction meaning
 ======== ========= =====================================================
 VDD, VSS supply    1.2 V +/-10 %
 CLK      input     1 MHz, 50 % duty; Phi1 follows CLK low, Phi2 CLK high
-PD       input     power-down, active high
+PD       input     power-down, active high. Hold PD high while VDD ramps;
+                   the wake counter is cleared only when PD is released.
 PH1      output    Phi1, hold and reset; held high for the wake count
 PH2      output    Phi2, conversion; held low for the wake count
 PH3      output    Phi3, nested in Phi1, runs during the wake count

@@ -29,7 +29,8 @@ Port        Direction  Function
 VDD, VSS    supply     1.2 V +/-10 %
 VREF        input      excitation reference, 0.6 V; drives PM and K
 CLK         input      1 MHz, 50 % duty; Phi1 (hold) follows CLK low, Phi2 CLK high
-PD          input      power-down, active high
+PD          input      power-down, active high. Hold PD high while VDD ramps; the
+                       wake counter is cleared only when PD is released.
 INP, INN    analog     sensor stators (nodes A)
 PM          output     proof-mass drive: VSS in Phi1, VREF in Phi2, VSS in power-down
 OUTP, OUTN  output     held differential output, valid at the falling edge of STROBE
@@ -39,7 +40,8 @@ STROBE      output     high inside Phi1 once the output is valid; low in power-d
 
 A switched load on OUTP and OUTN (a sampling ADC) may be connected only while
 STROBE is high, and up to 0.2 pF per output. A fixed load of up to 0.2 pF per
-output may stay on in every phase.
+output may stay on in every phase. With these loads the gain_error row fails
+at slow_cold on the extracted cells.
 
 Phases
 ------
@@ -206,6 +208,10 @@ output common mode at STROBE's fall (V)                         0.538
 Ci of the replica (fF)                                          164.7
 =========================================  ===================  ==============  ===================
 
+With the extracted amplifier and clock generator the gain_error row fails at
+slow_cold: the shorter STROBE of the extracted clock generator leaves the
+hold phase unsettled when STROBE falls.
+
 Run: ``signoff sim signoff/ossa.toml transfer --corner CORNER --schematic``
 on the tree of this note's commit, one ngspice thread a run (2.5 min to
 the stop at tt, 27 min at slow_cold, 11 min to the stop at fast_hot, with
@@ -371,6 +377,9 @@ Open points
   every row of the transfer bench is measured at slow_cold only.
 * At slow_cold VA,cm misses its own 2 mV (+2.60 mV), and the hold phase
   costs 1.2 % that LODICA does not predict, so predicted_error misses.
+* With the extracted amplifier and clock generator the gain_error row fails
+  at slow_cold: the shorter STROBE of the extracted clock generator leaves
+  the hold phase unsettled when STROBE falls.
 * The top cell has no layout, so every row of the table is still open on
   the extracted netlist.
 * The parasitic, standby, offset and noise benches are not built yet.
