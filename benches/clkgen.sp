@@ -3,13 +3,16 @@ OSSA clock generator: phase timing, wake count and currents
 * Loads: LODICA's planned switch gates and wiring for each output
 * (lodica clkgen size), rounded up to 5 fF.
 * Edges are read in the steady period that starts after 15 us, when STROBE runs at every corner.
+* PD is asserted again from 17.95 to 18.85 us, a short power-down that ends
+* late in a Phi2 while the cell's nodes still hold charge from operation, and
+* the wake count and STROBE are read again after that release.
 
 * rshunt ties every node to ground through 1 Tohm, as in amp_startup
 .option rshunt=1e12
 
 * SUPPLIES AND INPUTS
 Vdd vdd 0 {vdd}
-Vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+Vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 17.95u 0 17.96u {vdd} 18.85u {vdd} 18.86u 0)
 Vclk clk 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
 
 Xdut vdd 0 clk pd ph1 ph1b ph2 ph2b ph3 ph3b ph4 ph4b pm pmb wake wakeb strobe ossa_clkgen
@@ -30,7 +33,7 @@ Cwakeb wakeb 0 30f
 Cstrobe strobe 0 35f
 
 .control
-tran 0.5n 18u 0 2n
+tran 0.5n 28.4u 0 2n
 meas tran vdd_level find v(vdd) at=0.1u
 let th = vdd_level/2
 
@@ -117,6 +120,20 @@ while k lt 7
   let k = k + 1
 end
 
+* WAKE COUNT AFTER A SHORT POWER-DOWN: Phi3 pulses from the second release
+* to the first Phi2 after it, and STROBE pulses in the 9.5 us after it, in
+* which a STROBE of a counter that was cleared is not yet due. The pulses are
+* counted as rising crossings of half VDD over the run's points.
+meas tran again_ph2 when v(ph2)=$&th rise=1 td=18.86u
+let n = length(time)
+let t = time[1,n-1]
+let ph3_up = (v(ph3)[1,n-1] gt th) and (v(ph3)[0,n-2] le th)
+let st_up = (v(strobe)[1,n-1] gt th) and (v(strobe)[0,n-2] le th)
+let ph3_in = ph3_up and (t gt 18.86e-6) and (t lt again_ph2)
+let st_in = st_up and (t gt 18.86e-6)
+let rewake_periods = floor(mean(ph3_in)*length(ph3_in) + 0.5)
+let rewake_strobes = floor(mean(st_in)*length(st_in) + 0.5)
+
 echo "pd_ua = $&pd_ua"
 echo "pd_state_ok = $&pd_state_ok"
 echo "active_ua = $&active_ua"
@@ -131,5 +148,7 @@ echo "pm_margin_ns = $&pm_margin_ns"
 echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "wake_periods = $&wake_periods"
 echo "strobe_conversion = $&strobe_conversion"
+echo "rewake_periods = $&rewake_periods"
+echo "rewake_strobes = $&rewake_strobes"
 .endc
 .end

@@ -35,7 +35,8 @@ foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
     dict set printed $name $value
 }
 foreach name {nonoverlap_ns nest_ph3_rise_ns nest_ph3_fall_ns nest_ph4_rise_ns nest_ph4_fall_ns
-        overhead_ns ph3_width_ns pm_margin_ns strobe_lead_ns wake_periods strobe_conversion} {
+        overhead_ns ph3_width_ns pm_margin_ns strobe_lead_ns wake_periods strobe_conversion
+        rewake_periods rewake_strobes} {
     if {![dict exists $printed $name] || ![string is double -strict [dict get $printed $name]]} {
         error "the bench printed no number for $name (see $dir)"
     }
@@ -54,14 +55,18 @@ foreach port $ports {
     }
     puts [format "  %-7s %s" $port [join $shown ", "]]
 }
-puts "rising edges of ph3 and ph2 and of strobe after PD release (ns):"
-foreach port {ph3 ph2 strobe} {
-    set shown {}
-    foreach edge [dict get $edges $port] {
-        lassign $edge sense at
-        if {$sense eq "rise" && $at > 2e-6} {lappend shown [format %.2f [expr {$at * 1e9}]]}
+# from the first release at 2 us and the second at 18.86 us, up to the
+# second PD pulse and to the run's end
+foreach {heading from to} {"PD release" 2e-6 17.95e-6 "the second PD release" 18.86e-6 1} {
+    puts "rising edges of ph3 and ph2 and of strobe after $heading (ns):"
+    foreach port {ph3 ph2 strobe} {
+        set shown {}
+        foreach edge [dict get $edges $port] {
+            lassign $edge sense at
+            if {$sense eq "rise" && $at > $from && $at < $to} {lappend shown [format %.2f [expr {$at * 1e9}]]}
+        }
+        puts [format "  %-7s %s" $port [join [lrange $shown 0 13] " "]]
     }
-    puts [format "  %-7s %s" $port [join [lrange $shown 0 13] " "]]
 }
 # LINE A after the first CLK rise after 15 us
 set rise {}

@@ -51,6 +51,8 @@ in that window. Phi4 ends the same way inside Phi2.
 
 PD release first turns on the header, then a slow stage releases the
 internal reset about 10 ns later, so the counter always starts from zero.
+The slow stage's output RDY is clamped to VSS in power-down, so every
+release makes the reset pulse, however short the power-down was.
 A four-bit ripple counter of six-NAND flip-flops counts the falling edges
 of Phi3. Until it reaches eight, Phi1 is held high, Phi2 and PM are held
 low and Phi3 and Phi4 run, so the CMFB capacitors reach their working
@@ -103,36 +105,41 @@ The clkgen testbench (``benches/clkgen.sp``) drives CLK at 1 MHz with 2 ns
 edges, holds PD high for 2 us and loads each output with LODICA's planned
 load rounded up to 5 fF. It reads the edges at half VDD in the period that
 starts after 15 us, when the wake count is over and STROBE runs at every
-corner. The figures below are from ``signoff run signoff/ossa.toml`` of
-2026-12-21 on the extracted cell (wiring capacitance, see Layout), on the
-sources of the commit that brings this table.
+corner. It then asserts PD again from 17.95 to 18.85 us, so the release
+comes late in a Phi2 after 0.9 us of power-down, and counts the wake
+periods and the STROBE pulses after that release. The figures below are
+from ``signoff sim signoff/ossa.toml clkgen`` on the extracted cell (wiring
+capacitance, see Layout), on the sources of the commit that brings this
+table.
 
 ========================================  =======  =========  ========  ===========
 figure                                    tt       slow_cold  fast_hot  row
 ========================================  =======  =========  ========  ===========
-Phi1/Phi2 non-overlap (ns)                14.04    19.78      11.01     at least 3
-Phi3 rises after Phi1 (ns)                34.70    49.40      27.66     at least 3
-Phi3 falls before Phi1 (ns)               186.60   230.03     166.46    at least 3
-Phi4 rises after Phi2 (ns)                29.71    42.01      23.84     at least 3
-Phi4 falls before Phi2 (ns)               187.82   233.81     167.51    at least 3
-edge overhead per half period (ns)        23.13    30.62      19.05     at most 50
-Phi3 width (ns)                           263.50   197.01     294.23
-PM margin (ns)                            15.76    23.09      12.82     at least 3
-STROBE falls before Phi3 (ns)             13.00    17.63      10.54     at least 3
+Phi1/Phi2 non-overlap (ns)                13.93    20.02      11.10     at least 3
+Phi3 rises after Phi1 (ns)                34.60    49.28      27.98     at least 3
+Phi3 falls before Phi1 (ns)               186.68   230.72     166.70    at least 3
+Phi4 rises after Phi2 (ns)                29.84    42.28      24.02     at least 3
+Phi4 falls before Phi2 (ns)               188.39   234.43     167.56    at least 3
+edge overhead per half period (ns)        22.92    30.67      19.04     at most 50
+Phi3 width (ns)                           263.46   196.87     293.73
+PM margin (ns)                            15.91    22.89      13.21     at least 3
+STROBE falls before Phi3 (ns)             13.08    17.49      10.40     at least 3
 wake count (periods)                      8        8          8         exactly 8
 Phi2 pulses before the first STROBE       5        5          5         exactly 5
-current, PD high, CLK running (uA)        0.00025  0.000027   0.0103    at most 0.15
-current at 1 MHz, four periods (uA)       15.92    12.59      22.75
+wake count after the second release       8        8          8         exactly 8
+STROBE pulses in 9.5 us after it          0        0          0         none
+current, PD high, CLK running (uA)        0.00013  0.000024   0.0103    at most 0.15
+current at 1 MHz, four periods (uA)       15.93    12.60      22.77
 ========================================  =======  =========  ========  ===========
 
 Phi3 lasts at least four hold-loop time constants at every corner (263.5,
-197.0 and 294.2 ns against 156, 184 and 132 ns). The window after Phi3
-holds five at slow_cold and fast_hot (230.0 and 166.5 ns against 230 and
-165 ns) but 4.78 at tt (186.6 ns against 195 ns), so the hold loop leaves
-0.84 % of the charge that C2's switches inject there, against 0.67 % at
+196.9 and 293.7 ns against 156, 184 and 132 ns). The window after Phi3
+holds five at slow_cold and fast_hot (230.7 and 166.7 ns against 230 and
+165 ns) but 4.79 at tt (186.7 ns against 195 ns), so the hold loop leaves
+0.83 % of the charge that C2's switches inject there, against 0.67 % at
 five. This stands in ``signoff/pending`` (``lodica:clkgen:window``). The two
 bounds leave little room: Td spreads by 1.25 from tt to slow_cold on the
-extracted cell (210.0 and 262.8 ns from CLK to DA, ``make
+extracted cell (210.2 and 263.0 ns from CLK to DA, ``make
 clkgen-reading``), and the hold-loop time constant by 1.18.
 
 The first Phi3 after PD release is short (about 65 ns at tt), because PD
@@ -159,15 +166,15 @@ figure                                    tt      slow_cold  fast_hot
 ========================================  ======  =========  ========
 LODICA: Td (ns)                           215.3   272.6      187.4
 LODICA: window Td less late stage (ns)    201.0   253.2      175.7
-testbench: Phi3 falls before Phi1 (ns)    186.6   230.0      166.5
-ratio LODICA / testbench                  1.08    1.10       1.06
+testbench: Phi3 falls before Phi1 (ns)    186.7   230.7      166.7
+ratio LODICA / testbench                  1.08    1.10       1.05
 LODICA: Phi3 (ns)                         266.8   209.4      295.3
-testbench: Phi3 width (ns)                263.5   197.0      294.2
+testbench: Phi3 width (ns)                263.5   196.9      293.7
 ========================================  ======  =========  ========
 
 LODICA's window leaves out the path from the CLK edge to the fall of the
 other line's sense output (CK, the line's discharge and the Schmitt
-trigger), which the late edge of Phi3 also takes, so it reads 6 to 10 %
+trigger), which the late edge of Phi3 also takes, so it reads 5 to 10 %
 long.
 
 An earlier sizing (commit 05605d1) put no wiring on the Schmitt trigger's
@@ -179,7 +186,7 @@ input its output falls slowly at first, and the feedback device holds the
 trip point up while it does, so the load on SA moves the trip point, and
 the layout puts wiring on SA. LODICA's runs now put the same 150 fF on SA
 as on every other node and chose 220 um. At slow_cold the line then takes
-262.8 ns from CLK to DA on the extracted cell (``make clkgen-reading
+263.0 ns from CLK to DA on the extracted cell (``make clkgen-reading
 CORNER=slow_cold``) against 272.6 ns in LODICA's run. A trip point near the
 top of a slow ramp stays sensitive to such loads; a sense stage with its
 trip point near half VDD, where the ramp is twice as steep, would be the
@@ -189,7 +196,11 @@ Power-down
 ----------
 
 In power-down the header MPHDR (31.52/0.5 um, gate PD) is off and an NMOS
-pulls VDDC to VSS, so every gate behind it starts from a known state. The
+pulls VDDC to VSS. A node behind the header that was high discharges only
+until its PMOS turns off and can hold a few hundred mV for microseconds at
+slow_cold. The true outputs and the reset stage's slow node RDY are
+therefore clamped to VSS, and the reset pulse at the release clears the
+counter whatever the flip-flops still hold. The
 complement outputs stay high through their last stages on VDD, so their
 stacked NMOS stand off between VDD and VSS. ``lodica::clkgen::pd_rule``
 checks on the gate list that every PMOS on VDD is the header or such a last
@@ -214,15 +225,16 @@ sum                                         11.8
 ============  =======  ======  ===========  =========
 
 The testbench reads 10.3 nA at fast_hot with PD high and CLK running, 0.87
-of the sum, against the 150 nA row. At tt and slow_cold it reads 0.22 nA
-and 0.03 nA.
+of the sum, against the 150 nA row. At tt and slow_cold it reads 0.13 nA
+and 0.02 nA.
 
 Second reading of the testbench's figures
 -----------------------------------------
 
 The testbench computes the non-overlap, the nesting margins, the overhead,
 the PM margin, the STROBE lead, the wake count and the STROBE start from
-the edges that its .meas lines find, with its own control-language lines.
+the edges that its .meas lines find, with its own control-language lines,
+and counts the pulses after the second release from the run's points.
 ``make clkgen-reading`` runs the same testbench at tt on the extracted cell
 with the ports written to a file, and reads the edges at half VDD from
 that file by linear interpolation (``lodica::clkgen::crossings``, not
@@ -230,26 +242,34 @@ ngspice's .meas). The figures below are worked out from those edges by
 subtraction and comparison, written out in the table, and set against what
 the testbench printed in the same run.
 
-Edges of the steady period (ns): Phi1 rises at 15986.83 and falls at
-16471.63, Phi2 rises at 16495.84 and falls at 16972.71, Phi1 rises again at
-16986.75. Phi3 rises at 16021.53 and falls at 16285.03, and next rises at
-17021.25. Phi4 rises at 16525.55 and falls at 16784.89. PM rises at
-16498.98 and next falls at 17005.49. STROBE falls at 16272.03.
+Edges of the steady period (ns): Phi1 rises at 15987.11 and falls at
+16471.85, Phi2 rises at 16496.11 and falls at 16973.19, Phi1 rises again at
+16987.12. Phi3 rises at 16021.71 and falls at 16285.17, and next rises at
+17021.78. Phi4 rises at 16525.95 and falls at 16784.80. PM rises at
+16499.31 and next falls at 17005.87. STROBE falls at 16272.09.
+
+After the second release at 18860 ns Phi3 rises at 19026.77 and then every
+microsecond from 20021.22 to 28021.62, Phi2 first rises at 26496.46, and
+STROBE does not rise before the run ends at 28400 ns.
 
 ==========================  ===============================  =========  ==========
 figure                      worked from the edges            result     testbench
 ==========================  ===============================  =========  ==========
-non-overlap                 smaller of 24.21 and 14.04       14.04      14.04
-Phi3 rises after Phi1       16021.53 - 15986.83              34.70      34.70
-Phi3 falls before Phi1      16471.63 - 16285.03              186.60     186.60
-Phi4 rises after Phi2       16525.55 - 16495.84              29.71      29.71
-Phi4 falls before Phi2      16972.71 - 16784.89              187.82     187.82
-overhead                    500 - smaller of 484.80, 476.87  23.13      23.13
-Phi3 width                  16285.03 - 16021.53              263.50     263.50
-PM margin                   smaller of 27.35, 18.74, 15.76   15.76      15.76
-STROBE lead                 16285.03 - 16272.03              13.00      13.00
-wake count                  Phi3 rises before 9496.20        8          8
-STROBE start                Phi2 rises before 14022.72       5          5
+non-overlap                 smaller of 24.26 and 13.93       13.93      13.93
+Phi3 rises after Phi1       16021.71 - 15987.11              34.60      34.6
+Phi3 falls before Phi1      16471.85 - 16285.17              186.68     186.68
+Phi4 rises after Phi2       16525.95 - 16496.11              29.84      29.84
+Phi4 falls before Phi2      16973.19 - 16784.80              188.39     188.39
+overhead                    500 - smaller of 484.74, 477.08  22.92      22.92
+Phi3 width                  16285.17 - 16021.71              263.46     263.46
+PM margin                   smaller of 27.46, 18.75, 15.91   15.91      15.91
+STROBE lead                 16285.17 - 16272.09              13.08      13.08
+wake count                  Phi3 rises before 9496.52        8          8
+STROBE start                Phi2 rises before 14022.97       5          5
+wake count, second release  Phi3 rises from 18860 to         8          8
+                            26496.46
+STROBE, second release      STROBE rises from 18860 to       0          0
+                            28400
 ==========================  ===============================  =========  ==========
 
 Both readings agree to the last digit printed. Before this reading, the PM
@@ -267,7 +287,7 @@ an NMOS row and a PMOS row for each of the front end, the decode gates,
 two pairs of flip-flops and the drivers with the header. Each NMOS row has
 its own p+ ring, because LU.b asks for a substrate tie within 20 um of
 every n+ diffusion and the routing channels are taller than that. The cell
-is 61542 um2 and passes drc, lvs and pex in ``signoff run``.
+is 62158 um2 and passes drc, lvs and pex in ``signoff run``.
 
 The cell is extracted with wiring capacitance only (``parasitics = "c"``).
 With resistance as well, the 2761 wire resistors made the testbench 13

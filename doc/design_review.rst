@@ -103,7 +103,7 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        power-down (C1 below), so their last stages sit on VDD with a stacked
        NMOS pull-down, an exception to the rule that the leakage sum counts.
        ``lodica::clkgen::pd_rule`` checks both forms on the gate list (tests
-       clkgen-pd-*), and the clk_standby row holds the cell to 0.15 uA at
+       ``clkgen-pd-*``), and the clk_standby row holds the cell to 0.15 uA at
        three corners (``doc/clkgen.rst``). The block's standby bench is not
        built yet.
    * - R10
@@ -169,7 +169,7 @@ The amplifier runs named below are the ``amp_ac`` testbench of
        size dictionaries. VA,cm and the coupling are inputs. The transfer
        bench's post script (``benches/transfer_post.tcl``) passes in only
        VA,cm from LODICA's own loop model, none from the run (tests
-       top-transfer-*). The extracted parasitics wait for the top layout
+       ``top-transfer-*``). The extracted parasitics wait for the top layout
        (``lodica:review:prediction_inputs``).
    * - T1
      - Ccomp equal to the 905 fF sensor needs a K step of 0.548 V at cap wcs
@@ -287,7 +287,7 @@ reported, with our fix and what covers them.
        1/0.13 um in ``ossa_amp``).
      - The clock generator ends Phi3 166 to 230 ns before Phi1 on the
        extracted cell (clk_nest_ph3_fall, ``doc/clkgen.rst``): five
-       hold-loop time constants at slow_cold and fast_hot, 4.78 at tt
+       hold-loop time constants at slow_cold and fast_hot, 4.79 at tt
        (``lodica:clkgen:window``), counted with the time constants of CH of
        10 units; CH is now 8 units (``doc/ossa_analysis.rst``). The transfer
        bench reads the held output at STROBE's fall, after C2's switches
@@ -321,7 +321,7 @@ reported, with our fix and what covers them.
        so it never needs VREF. Otherwise Ccomp grows to 21 units.
      - K runs between VREF in Phi1 and a loop-set VK2 in Phi2 with Ccomp of
        27 units, so VK2 lies at 0.154 to 0.234 V over the cap corners
-       (``lodica::size::ccomp_units``, tests top-ccomp-*). The transfer
+       (``lodica::size::ccomp_units``, tests ``top-ccomp-*``). The transfer
        bench prints VK2 (ossa_vk2_range row).
    * - N4
      - A prediction that adds VA,cm at the loop's 2 mV bound reads about
@@ -376,7 +376,7 @@ The clock generator's plan (gate list, power-down states, wake count and
 the Phi3 window) went to a fresh reviewer with the requirements and the
 change only. The reviewer worked the cases in written calculations from
 the plan and the amplifier's amp_ac figures; the cell was not built then. Rows C1 to C4 are its findings, with our fix and what
-covers them.
+covers them. Row C5 is a fault reported later on the built cell.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ covers them.
      - LODICA sizes the line with the time constants from amp_ac's
        hold-loop crossover (39, 46 and 33 ns), for a window of five and a
        Phi3 of four of them.
-     - ``lodica clkgen size`` (bounds at each corner, tests clkgen-line-*);
+     - ``lodica clkgen size`` (bounds at each corner, tests ``clkgen-line-*``);
        nest_ph3_fall and nest_ph4_fall on the clkgen bench
        (``doc/clkgen.rst``).
    * - C3
@@ -430,6 +430,12 @@ covers them.
      - The port table states CLK at 50 % duty. A bench at the duty limits
        is to follow with the top cell's clock input.
      - Not covered yet (``lodica:review:clk_duty``).
+   * - C5
+     - A 0.9 us PD pulse ending late in Phi2 leaves RDY at 0.43 V at
+       slow_cold, so the counter is not reset.
+     - minor
+     - RS6 clamps RDY to VSS in power-down.
+     - clk_rewake_count and clk_rewake_strobe rows.
 
 The reviewer also asked that STROBE fall before Phi3 and carry no runt
 pulse, and that the lines discharge through an NMOS rather than the
@@ -595,8 +601,8 @@ scratch files and are not kept. Rows Q1 to Q4 are its findings.
        w 8 um, MN3 w 16 um at l 2 um, MN1 and MN2 at l 2 um). The reduced
        bench (``make study-loop``) reads VA,cm within 1.75 mV at three
        corners and 0.5, 2.2 and 4 pF (``doc/ossa.rst``), but the transfer
-       bench on the whole cell reads +2.60 mV at slow_cold, over the
-       ossa_va_cm row, and stops at tt and fast_hot. Not fixed
+       bench on the whole cell reads -5.11, +2.60 and -5.44 mV at tt,
+       slow_cold and fast_hot, over the ossa_va_cm row. Not fixed
        (``ossa:spec:ossa_va_cm/schematic``); the split of Ccomp (rows K1 to
        K3 below) was not built.
    * - Q2

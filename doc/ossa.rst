@@ -168,10 +168,10 @@ eight periods with Phi3 and Phi4 running and the outputs at VOCM. Then
 conversions start, the input common-mode loop settles from its preset, and
 STROBE starts with the fifth held output.
 
-In the slow_cold transfer run the held output (read at each fall of Phi3)
-last enters its 1 % band 12.5 us after PD falls, with no STROBE pulse before
-that. The first STROBE rises at 13.2 us, with the fifth held output. The tt
-and fast_hot runs stop before their figures are read.
+In the transfer runs the held output (read at each fall of Phi3) last
+enters its 1 % band 12.5, 12.5 and 11.5 us after PD falls at tt, slow_cold
+and fast_hot, with no STROBE pulse before that. The first STROBE rises at
+13.2 us, with the fifth held output.
 
 Results on the schematic
 ------------------------
@@ -187,35 +187,34 @@ the conversion's error from what the hold phase adds. Its post script
 (``benches/transfer_post.tcl``) divides ``lodica predict ossa`` at the run's
 corner, with VA,cm from LODICA's loop model, by the simulated gain error.
 
-=========================================  ===================  ==============  ===================
-Figure                                     tt                   slow_cold       fast_hot
-=========================================  ===================  ==============  ===================
-gain_error_pct, limit 2                    run stops at 5.2 us  1.54            run stops at 21.7 us
-\+ step / - step (%, output low)                                1.38 / 1.54
-the same at the end of Phi2 (%)                                 0.16 / 0.33
-predicted_ratio, limit 0.667 to 1.5                             0.146
-LODICA's prediction (%, output low)                             0.225
-wake_us, limit 15                                               12.5
-active_ua, limit 120                                            42.5
-steps_to_90pct (stretch), limit 3                               1
-va_cm_mv, own limit 2 in magnitude                              +2.60
-LODICA's loop model, VA,cm (mV)            +0.10                +0.23           -0.04
-least VA,cm inside the last Phi2 (mV)                           -30.2
-greatest V(B) inside the last Phi2 (V)                          0.253
-vk2_v, own limit 0.1 to 0.8                                     0.237
-strobe_early, own limit 0                                       0
-output common mode at STROBE's fall (V)                         0.538
-Ci of the replica (fF)                                          164.7
-=========================================  ===================  ==============  ===================
+=========================================  ==============  ==============  ==============
+Figure                                     tt              slow_cold       fast_hot
+=========================================  ==============  ==============  ==============
+gain_error_pct, limit 2                    0.23            1.54            0.04
+\+ step / - step (%, output low)           0.00 / 0.23     1.39 / 1.54     -0.04 / 0.04
+the same at the end of Phi2 (%)            -0.81 / -0.68   0.16 / 0.33     -0.89 / -0.80
+predicted_ratio, limit 0.667 to 1.5        0.821           0.146           4.65
+LODICA's prediction (%, output low)        0.187           0.225           0.201
+wake_us, limit 15                          12.5            12.5            11.5
+active_ua, limit 120                       67.2            42.5            101.6
+steps_to_90pct (stretch), limit 3          1               1               2
+va_cm_mv, own limit 2 in magnitude         -5.11           +2.60           -5.44
+LODICA's loop model, VA,cm (mV)            +0.10           +0.23           -0.04
+least VA,cm inside the last Phi2 (mV)      -29.1           -30.2           -22.8
+greatest V(B) inside the last Phi2 (V)     0.285           0.253           0.300
+vk2_v, own limit 0.1 to 0.8                0.189           0.237           0.147
+strobe_early, own limit 0                  0               0               0
+output common mode at STROBE's fall (V)    0.587           0.539           0.635
+Ci of the replica (fF)                     150.0           164.7           135.3
+=========================================  ==============  ==============  ==============
 
 With the extracted amplifier and clock generator the gain_error row fails at
 slow_cold: the shorter STROBE of the extracted clock generator leaves the
 hold phase unsettled when STROBE falls.
 
 Run: ``signoff sim signoff/ossa.toml transfer --corner CORNER --schematic``
-on the tree of this note's commit, one ngspice thread a run (2.5 min to
-the stop at tt, 27 min at slow_cold, 11 min to the stop at fast_hot, with
-eight runs sharing the machine's cores). ``signoff run`` in CI makes the
+on the tree of this note's commit, one ngspice thread a run (about 14 min
+a run, with eight runs sharing the machine's cores). ``signoff run`` in CI makes the
 same runs, and ngspice repeats them to the last digit.
 
 At slow_cold the conversion itself is close to LODICA's figure: 0.16 and
@@ -231,17 +230,26 @@ against LODICA's +0.23 mV: the integrator is still settling from K's charge
 when Phi4 ends (review Q1), less than before the output stage was sized up
 but still over the 2 mV of the own row.
 
+At tt and fast_hot the end of Phi2 reads 0.7 to 0.9 % high and the hold
+phase takes about as much away, so the held output lands within 0.23 % of
+Videal. LODICA's prediction of 0.19 and 0.20 % is then compared with the
+difference of two errors, and the ratio (0.82 and 4.65) says little about
+the model. VA,cm reads -5.1 and -5.4 mV there; its cause has not been
+worked out yet.
+
 Simulation notes
 ----------------
 
-* The clock generator's schematic does not simulate for long inside the top
-  cell. ngspice stops with "timestep too small" at a sharp edge (a Schmitt
-  trigger flipping 0.15 us after CLK falls, or a CLK edge), and names
-  whichever node the deck declares first that no source drives (``pm`` in
-  the transfer bench, ``na`` in the minimal deck of review P7), so the
-  whole solution fails there, not one node. Which edge stops a run changes
-  with every option, netlist and corner, and the run is otherwise
-  reproducible to the last digit.
+* The clock generator's schematic makes the top cell's runs fragile. ngspice
+  can stop with "timestep too small" at a sharp edge (a Schmitt trigger
+  flipping 0.15 us after CLK falls, or a CLK edge), and names whichever
+  node the deck declares first that no source drives (``pm`` in the
+  transfer bench, ``na`` in the minimal deck of review P7), so the whole
+  solution fails there, not one node. Which edge stops a run changes with
+  every option, netlist and corner, and the run is otherwise reproducible
+  to the last digit. With the present netlist the runs reach their end at
+  all three corners, but moving one device in the netlist is enough to
+  bring a stop back.
 * The bench puts 20 fF on every node (``.option cshunt``), 1 Tohm to ground,
   second-order Gear, a reltol of 3e-4 and a step limit of 2 ns. Scratch
   copies of the deck (not kept) also stopped with each of these changed:
@@ -325,11 +333,11 @@ vk2_v                                       0.187          0.237
 * clock_load: the 0.2 pF loads are connected while CLK is high and reset to
   VSS while it is low, and the held outputs are read at CLK's fall, as an
   ADC clocked by CLK would. It reads 88 % low, where the bench with the
-  loads on STROBE stops at tt and reads 1.5 % at slow_cold. The plan's
+  loads on STROBE stopped at tt at that commit and read 1.5 % at slow_cold. The plan's
   estimate for an ADC sampling from CLK was 13 to 20 % low; here the load
   joins at the start of Phi2 and is read before Phi2 ends. The waveforms of
   this run have not been taken apart. Note that this run reached its end at
-  tt where the bench itself stops at 5.2 us.
+  tt where the bench itself stopped at 5.2 us at that commit.
 * preset_wake: PD falls 5 ns into the run with the wake counter preset to
   seven, one step short of its terminal count of eight, as the header turns
   on (review T5). The delayed internal reset clears it, and the wake takes
@@ -373,10 +381,13 @@ Open points
   The loop's reference now sits on VCMI (P1); the others stand in
   ``signoff/pending``, with the loop's mismatch and model (Q2, Q3) and the
   split of Ccomp that went to a design review and was not built (K1 to K3).
-* The tt and fast_hot transfer runs stop before any figure is read, so
-  every row of the transfer bench is measured at slow_cold only.
-* At slow_cold VA,cm misses its own 2 mV (+2.60 mV), and the hold phase
-  costs 1.2 % that LODICA does not predict, so predicted_error misses.
+* The transfer runs reach their end at three corners with the present
+  netlist only; the clock generator's schematic can still stop them
+  (Simulation notes).
+* VA,cm misses its own 2 mV at every corner (-5.11, +2.60 and -5.44 mV).
+  LODICA has no term for the hold phase, which costs 1.2 % at slow_cold
+  and cancels the conversion's error at tt and fast_hot, so
+  predicted_error misses at slow_cold and fast_hot.
 * With the extracted amplifier and clock generator the gain_error row fails
   at slow_cold: the shorter STROBE of the extracted clock generator leaves
   the hold phase unsettled when STROBE falls.

@@ -14,10 +14,13 @@ namespace eval lodica::clkgen {
     }
 
     # Gates: name, type, output and inputs, size class. VDDC is the rail behind
-    # the header; every gate but the header sits on it.
+    # the header; every gate but the header sits on it. At PD's release RST
+    # follows VDDC up and falls once the slow stage RS3 has brought RDY up;
+    # RS6 holds RDY at VSS in power-down, so every release makes that pulse.
     variable gates {
         HDR header {VDDC PD}          header
         DIS pulldown {VDDC PD}        clamp
+        RS6 pulldown {RDY PD}         clamp
         DEC decap  {VDDC}             decap
         CKG nor2   {CG CLK PD}        logic
         CKI inv    {CK CG}            logic

@@ -30,7 +30,7 @@ test clkgen-ports {every output port has a driver and the cell has its devices} 
     set text [lodica::clkgen::subckt $classes]
     list [regexp {^\.subckt ossa_clkgen VDD VSS CLK PD PH1 PH1B} $text] [dict size $sizes] \
         [llength [lsearch -all -regexp [split $text \n] {^X}]]
-} -result {1 345 345}
+} -result {1 346 346}
 
 test clkgen-unknown-gate {an unknown gate type fails} -body {
     lodica::clkgen::Gate X1 xor2 {Y A B} logic $classes
@@ -297,5 +297,76 @@ test clkgen-bench-loads {every load of the bench is at least LODICA's planned lo
     }
     set short
 } -result {}
+
+# WAKE COUNT AFTER A SHORT POWER-DOWN
+# The counting block of benches/clkgen.sp with its tran line, on sources in
+# place of the cell: Phi3 rises every 1 us from 19 us, Phi2 first rises at
+# PH2 us, and STROBE pulses start at each time of STROBES (us). PLANT, if
+# given, is a string map applied to a copy of the bench. Returns the two
+# figures the block prints.
+proc ::clkgentest::rewake {ph2 strobes {plant {}}} {
+    set fh [open [file join $::root benches clkgen.sp]]
+    set text [read $fh]
+    close $fh
+    if {$plant ne ""} {
+        set planted [string map $plant $text]
+        if {$planted eq $text} {
+            error "clkgentest: the planted patch matched nothing"
+        }
+        set text $planted
+    }
+    if {![regexp {\n(\* WAKE COUNT AFTER A SHORT POWER-DOWN[^\n]*\n.*?)\n\n} $text -> block]} {
+        error "clkgentest: no wake count block after a short power-down in benches/clkgen.sp"
+    }
+    if {![regexp -line {^tran .*$} $text tran]} {
+        error "clkgentest: no tran line in benches/clkgen.sp"
+    }
+    set strobe "Vstrobe strobe 0 pwl(0 0"
+    foreach at $strobes {
+        append strobe " ${at}u 0 [expr {$at + 0.002}]u 1.2 [expr {$at + 0.2}]u 1.2 [expr {$at + 0.202}]u 0"
+    }
+    append strobe ")"
+    set deck [join [list "rewake count" \
+        "Vph3 ph3 0 pulse(0 1.2 19u 2n 2n 250n 1u)" \
+        "Vph2 ph2 0 pulse(0 1.2 ${ph2}u 2n 2n 450n 1u)" \
+        $strobe "Rph3 ph3 0 1meg" "Rph2 ph2 0 1meg" "Rstrobe strobe 0 1meg" \
+        ".control" $tran "let th = 0.6" $block \
+        {echo "rewake_periods = $&rewake_periods"} {echo "rewake_strobes = $&rewake_strobes"} \
+        ".endc" ".end" ""] \n]
+    set dir [lodica::kit::run_folder [lodica::build tests clkgen_rewake]]
+    set out [lodica::kit::run_deck $dir rewake.sp $deck]
+    set figures {}
+    foreach key {rewake_periods rewake_strobes} {
+        if {![regexp -line "^$key = (\\d+)\$" $out -> value]} {
+            error "clkgentest: the block printed no count for $key"
+        }
+        lappend figures $value
+    }
+    return $figures
+}
+
+test clkgen-rewake-count {eight Phi3 pulses before the first Phi2 and no STROBE give 8 and 0} -body {
+    ::clkgentest::rewake 26.5 {}
+} -result {8 0}
+
+test clkgen-rewake-past {a Phi2 one period late or early gives 9 or 7} -body {
+    list [lindex [::clkgentest::rewake 27.5 {}] 0] [lindex [::clkgentest::rewake 25.5 {}] 0]
+} -result {9 7}
+
+test clkgen-rewake-strobe {a STROBE just inside the run's end counts, one before the release does not} -body {
+    list [::clkgentest::rewake 26.5 {28.3}] [::clkgentest::rewake 26.5 {18.8}] [::clkgentest::rewake 26.5 {19.3 20.3 21.3}]
+} -result {{8 1} {8 0} {8 3}}
+
+test clkgen-rewake-no-phi2 {no Phi2 after the release fails} -body {
+    ::clkgentest::rewake 30 {}
+} -returnCodes error -match glob -result {lodica: ngspice failed*}
+
+test clkgen-rewake-garbled {a garbled line of the block fails} -body {
+    ::clkgentest::rewake 26.5 {} {"(v(strobe)\[0,n-2\] le th)" "(v(strobe)\[0,n-2\] le)"}
+} -returnCodes error -match glob -result {lodica: ngspice failed*}
+
+test clkgen-rewake-missing {a bench without the block fails} -body {
+    ::clkgentest::rewake 26.5 {} {"* WAKE COUNT AFTER A SHORT" "* COUNT AFTER A SHORT"}
+} -returnCodes error -result {clkgentest: no wake count block after a short power-down in benches/clkgen.sp}
 
 cleanupTests

@@ -320,6 +320,6 @@ test schematic-xschem-clkgen {the clock generator's symbol lists the drawn schem
     lassign [::schematictest::netlist [file join $folder probe_clkgen.sch] $folder] status netlist
     list $status [regexp -line "^\\.subckt ossa_clkgen [join [lmap port $ports {lindex $port 0}]]\$" $netlist] \
         [regexp -line "^XCG [join $nets] ossa_clkgen\$" $netlist] [llength [regexp -all -inline -line {^X[MR]} $netlist]]
-} -result {0 1 1 345}
+} -result {0 1 1 346}
 
 cleanupTests

@@ -381,8 +381,8 @@ test top-transfer-script-no-log {the script exits non-zero without a run.log} -b
 
 # LOOP MODEL AGAINST THE TRANSFER BENCH
 # The bench's VA,cm at the end of Phi2 at slow_cold
-# (tests/cases/top_transfer_slow_cold.txt, the schematic run of doc/ossa.rst;
-# the tt run stops before it is read) against the loop model, within 1 mV
+# (tests/cases/top_transfer_slow_cold.txt, a schematic run of doc/ossa.rst)
+# against the loop model, within 1 mV
 test top-loop-bench-1 {the loop model's VA,cm within 1 mV of the transfer bench at slow_cold} -body {
     set figures [transfer_post::figures [file join $::toptest::cases top_transfer_slow_cold.txt] va_cm_mv]
     set model [expr {1e3 * [dict get [lodica::top::loop_model $::toptest::design $::toptest::net slow_cold] va_cm]}]
